@@ -1,0 +1,306 @@
+Design review
+=============
+
+The plan of the Doherty PA and its library (kusrfcells architecture) was read
+against the specification (Statement of work: kusrfcells) before any design
+work, by readers who had no part in the plan and who were asked to break it
+with concrete failing cases. R1 to R15 come from that round (Design review of
+the plan). Its thermal time constant, corner spreads and bias arithmetic were
+checked against the kit's model and corner files, and the numbers of its own
+probes (lossy ideal passives, ideal bias) were read but not rerun. S1 and S2
+come from a second reading of the plan and the specification, in which nothing
+was simulated. S2 has since been shown with a short run of ideal resistors,
+given after the table. S1 needs the PA, which is not built yet.
+
+The fixes of R1 to R15 are part of the plan. Those of S1 and S2 are rules for
+the power and noise benches (kusrfcells architecture, Benches and figures, and
+Own checks and their cross-checks), which do not exist yet. No row is covered
+by a test yet, and the last column names the open work that will cover it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The npn13G2 self-heats with rth x cth = 11.35 kK/W x 0.43 pF = 4.9 ns
+       at Nx = 1 (136 periods at 28 GHz), so a 0.02 dB test between adjacent
+       10-cycle windows can stop with up to 0.28 dB of drift left. A stand-in
+       of 90 HBTs and 288 RC segments took 2.35 ms a time point, about 840 s
+       for a naive 12-point sweep.
+     - blocks CI
+     - A drive level is settled when the fundamental and every supply's DC
+       current have stopped moving with the thermal state converged, either
+       after three thermal time constants or by presetting each HBT's thermal
+       node from its dissipation, within a fixed count. The bench uses at most
+       40 points a period and 8 drive levels, and the cost of one run is
+       measured before any budget is set.
+     - Not covered yet. "Central cells: ballasted HBT quads and the
+       differential cascode, through layout and signoff in CI" gives the first
+       cost figure of one transient run (``doc/reports/flow_times.rst``). The
+       settling test comes with "S-parameter and power benches with their
+       measurement code, on the cascode".
+   * - R2
+     - signoff runs a fault's row over all its conditions, so the two named
+       faults add 66 power runs to the 33 clean ones. 99 runs at 45 s take
+       37 min on 2 cores before DRC, LVS and the other benches, past the
+       60-minute CI limit.
+     - blocks CI
+     - The budget counts 99 power runs, and the cost of one power run is the
+       flow's first performance figure.
+     - Not covered yet. The first cost figure comes with "Central cells:
+       ballasted HBT quads and the differential cascode, through layout and
+       signoff in CI". The time with both faults can first be measured in
+       "The Doherty stage at schematic level, with the two named faults".
+   * - R3
+     - Psat follows the main's largest current, because the load voltage is
+       (Z_T1/Z_T2) R_L I_main. With 16 emitters a side the halved main needs
+       2.6 to 3.4 mA of DC an emitter at Psat, still below ICMAX, and reaches
+       15.4 to 19.4 dBm, which clears the 14 dBm row.
+     - blocks the faults check
+     - The main is sized by its peak current an emitter at Psat, near the
+       density of peak fT (about 10 emitters a side, see R13). The halved copy
+       is simulated at three corners, and where it still reaches 14 dBm the
+       fault stays as a listed miss, because the design is not weakened to
+       catch it.
+     - Not covered yet. "Cascode design study: main and auxiliary sizing,
+       bias, stability and the PAE budget" runs the halved copy at three
+       corners. The fault entry comes with "The Doherty stage at schematic
+       level, with the two named faults".
+   * - R4
+     - The common-base bases need V_CE1 + V_BE2, about 1.29, 1.26 and 1.33 V
+       at tt, ss_hot and ff_cold, which is above VDD_BIAS (1.2, 1.14 and
+       1.26 V). At a V_CB of about 3.6 V the avalanche factor M - 1 is about
+       0.46, far above 1/beta, so their base current reverses.
+     - blocks gain, Psat and PAE
+     - The common-base bases are fed from VCC through a stiff rppd divider (or
+       a stack that sinks current) with MIM bypass at each base, sized to sink
+       the reversed base current at the largest drive at ff_cold.
+     - Not covered yet. The bias check at three corners and the largest drive
+       comes with "Cascode design study: main and auxiliary sizing, bias,
+       stability and the PAE budget".
+   * - R5
+     - The kit moves MIM capacitance by 10 % and the HBT's cje by +17 %,
+       which shifts the input match by about -4.7 % at ss_hot and +5.4 % at
+       ff_cold. A match that just spans 26.5 to 29.5 GHz at tt fails above
+       28.1 GHz at ss_hot.
+     - blocks S11
+     - The input match is designed for 25 to 31 GHz at tt (two sections or a
+       lower Q) and checked at every corner.
+     - Not covered yet. The sp bench comes with "S-parameter and power benches
+       with their measurement code, on the cascode", and the PA's match at
+       three corners with "The Doherty stage at schematic level, with the two
+       named faults".
+   * - R6
+     - At the quiescent point the class-C auxiliary carries 10 uA an emitter
+       or less, so the sp rows describe the main alone and an unstable
+       auxiliary passes every one of them.
+     - hides a K failure
+     - The sp bench runs again with the auxiliary biased at its mean current
+       at Psat, as the project's own rows. The power bench prints its largest
+       line away from the harmonics, which S1 makes a limit.
+     - Not covered yet. "S-parameter and power benches with their measurement
+       code, on the cascode" and "The Doherty stage at schematic level, with
+       the two named faults".
+   * - R7
+     - With a four-section hybrid and coils of Q = 10 the combiner loses
+       2.4 dB at back-off (1.5 dB at Q = 20) and the hybrid another 2.4 dB.
+       With a class-A driver counted in PDC, which draws 40 to 58 % of the DC
+       power at back-off, back-off PAE falls to 8.8 to 12.4 % at ss_hot.
+     - blocks the PAE rows
+     - Combiner coils aim at a Q of 15 or more. The PA block is the Doherty
+       stage of use case 1, and the driver is its own block (use case 4)
+       whose DC power stays out of the PA's PAE. A chain bench reports both
+       together as the project's own stretch rows. The split is settled by
+       R12.
+     - Not covered yet. The stage-by-stage PAE budget at ss_hot comes with
+       "Cascode design study: main and auxiliary sizing, bias, stability and
+       the PAE budget", and the coil Q with "Passives for the Doherty stage:
+       quarter-wave CLC sizing, inductor model, MIM arrays and the CLC section
+       cells".
+   * - R8
+     - A one-turn coil of 284 pH needs d of about 120 um, about 36,000 um2
+       with the PCell's keep-out. The plan's 18 spirals at high Q then take
+       about 510,000 um2 of the 0.6 mm2 area row.
+     - erodes binding margin
+     - Binding rows win over the area row. The single-section split removes
+       six spirals, and the area is reported on every run.
+     - Not covered yet. Coil sizes come with "Passives for the Doherty stage:
+       quarter-wave CLC sizing, inductor model, MIM arrays and the CLC section
+       cells". The area figure needs the PA layout, which has no issue yet.
+   * - R9
+     - At Psat the instantaneous current reaches 4.0 to 5.6 mA an emitter,
+       beyond the model's fitted range (3 mA) and twice its IKF (2.25 mA).
+     - degrades the accuracy of Psat and PAE
+     - The power bench prints the peak and DC current of every emitter, and
+       the cascode study keeps the peak within the model's range.
+     - Not covered yet. The current figures come with "S-parameter and power
+       benches with their measurement code, on the cascode", and the sizing
+       to them with "Cascode design study: main and auxiliary sizing, bias,
+       stability and the PAE budget".
+   * - R10
+     - A driver stabilised with 30 ohm or more of series base resistance a
+       side misses the 6 dB noise figure row.
+     - threatens the NF stretch row
+     - The driver is stabilised by its cross-coupled neutralisation
+       capacitors and its load, not by series base resistance.
+     - Not covered yet. The noise bench comes with the driver work.
+   * - R11
+     - The model's collector resistance (104 ohm an emitter) drops 0.4 V at
+       3.9 mA. With V_B2 = 1.3 V (tt) and 1.235 V (ss_hot) from a VCC divider,
+       Psat falls to 17.2 and 14.7 dBm, against 20.2 and 18.65 dBm with
+       V_B2 = 1.7 V.
+     - blocks Psat
+     - V_B2 starts at about 1.7 V from VCC = 2.5 V (divider ratio about
+       0.68). The divider sources 1.6 mA at ss_hot and sinks 1.0 mA of
+       avalanche current at ff_cold at full drive.
+     - Not covered yet. The bias check at three corners and the largest drive
+       comes with "Cascode design study: main and auxiliary sizing, bias,
+       stability and the PAE budget".
+   * - R12
+     - The class-C auxiliary's input is 0.9 - j35.7 ohm at the quiescent
+       point, so an unterminated quarter-wave section gives V_aux/V_junction
+       of 0.71 at -179 degrees and puts the auxiliary's current 56 to 90
+       degrees from its place. Against a terminated branch-line this lost 1.7
+       to 2.7 dB of Psat and 7 to 18 points of back-off PAE, and the probe
+       oscillated near 5 GHz above +2 dBm of drive.
+     - degrades Psat and PAE, risks K
+     - The auxiliary's section must see its design impedance at every drive,
+       either through a resistive match at the auxiliary's base after a
+       one-section split or through a terminated lumped branch-line. Both are
+       simulated, and one is picked by the rows (gain 12 dB, Psat at ss_hot,
+       back-off PAE) and by the phase of the auxiliary's current at the
+       combining node, which must lie within 15 degrees of its ideal at Psat.
+     - Not covered yet. "The Doherty stage at schematic level, with the two
+       named faults" simulates both splits at three corners.
+   * - R13
+     - With a correct split and 16 emitters a side, the halved main still
+       gives 18.0 dBm (tt) and 16.8 dBm (ss_hot), and the exchanged Z_T1 and
+       Z_T2 still give 12.4, 10.6 and 14.6 % back-off PAE, so neither named
+       fault fails its row.
+     - blocks the faults check
+     - The starting size is about 10 emitters a side for main and auxiliary
+       with V_B2 = 1.7 V. A probe of it gave Psat of 18.0, 16.8 and 18.7 dBm,
+       back-off PAE of 25.8, 21.1 and 29.6 % (tt, ss_hot, ff_cold) and peak
+       PAE of 25.9 % or more, while the halved main fell to 13.3 dBm at
+       ss_hot and the exchanged sections to 8.5, 7.0 and 9.8 %. This is the
+       efficient size, not a weakened one.
+     - Not covered yet. The size is settled in "Cascode design study: main and
+       auxiliary sizing, bias, stability and the PAE budget", and the two
+       [[fault]] entries come with "The Doherty stage at schematic level, with
+       the two named faults".
+   * - R14
+     - The bare core (80 HBTs, ideal passives, no parasitics) costs 39 to
+       50 ms of CPU a period at a step of a fortieth of a period. Waiting three
+       thermal time constants at 8 levels costs 130 to 165 s a run, presetting
+       the thermal nodes with two passes a level 50 to 64 s, and 99 runs at
+       50 s take 41 min on 2 cores before extraction.
+     - blocks CI
+     - The power run is one transient with a staircase of at most 6 levels,
+       thermal nodes preset from each device's dissipation and one settled
+       pass a level. A bracketing search starts from a committed drive plan
+       and extends, bounded by count, when Psat is not bracketed. The budget
+       is reallocated from the measured cost.
+     - Not covered yet. "Central cells: ballasted HBT quads and the
+       differential cascode, through layout and signoff in CI" gives the first
+       cost figure of one transient run (``doc/reports/flow_times.rst``), and
+       "S-parameter and power benches with their measurement code, on the
+       cascode" measures the power bench on the schematic.
+   * - R15
+     - ``make extracted`` fails as planned, because ``signoff extract``
+       refuses a cut cell whose schematic still holds an inductor2, which
+       Magic cannot extract.
+     - blocks extraction of every cell with an inductor
+     - The sizing code also renders a cut schematic of every cell that holds
+       inductors, without them and with their terminal nets kept and
+       labelled. The cut cells are listed in a configuration that only
+       ``make extracted`` uses.
+     - Not covered yet. Own extraction of cells with inductors comes with
+       "Passives for the Doherty stage: quarter-wave CLC sizing, inductor
+       model, MIM arrays and the CLC section cells".
+   * - S1
+     - Near Psat the PA divides by two and holds a 14 GHz line at -15 dBc.
+       The K rows are small-signal, the fundamental and DC currents stay
+       constant between windows 40 periods apart, and Psat and both PAE rows
+       use only the fundamental and DC power, so ``spur_dbc = -15`` is printed,
+       fails nothing, and an oscillating PA is released.
+     - releases an oscillating PA
+     - The worst ``spur_dbc`` of the power bench over all drive levels becomes
+       the project row ``spur`` of the doherty_pa configuration, with
+       max = -40 dBc at every corner and sample. The FFT window is an even
+       number of periods, so f0/2 falls on a bin. The row stands in
+       ``signoff/pending`` until the power bench exists.
+     - Not built yet, and no simulation was run because the PA does not
+       exist. The spur figure comes with "S-parameter and power benches with
+       their measurement code, on the cascode", and the row is first held on
+       the PA in "The Doherty stage at schematic level, with the two named
+       faults".
+   * - S2
+     - NF is defined for a 290 K source, but the plan sets no source
+       temperature and an ngspice resistor follows the corner, 358 K at
+       ss_hot. A driver with a true F of 4.57 (6.6 dB) then reads
+       1 + 3.57 x 290/358 = 3.89 (5.9 dB) and meets the 6 dB row, and the
+       planned attenuator check (NF equal to loss) accepts the error because
+       it holds only when source and attenuator share one temperature.
+     - hides an NF miss at the hot corner
+     - The noise bench refers NF to a 290 K source at every corner, with the
+       source resistor set by ``dtemp`` (not ``temp``, see below). Its
+       cross-check is an attenuator of loss L at 358 K, for which F must equal
+       1 + (L - 1) x 358/290.
+     - Shown by the run below. The noise bench and its cross-check are not
+       covered yet and come with the driver work.
+
+Source temperature of the noise figure
+--------------------------------------
+
+S2 is shown in ``doc/runs/nf_source_temperature.sp`` with ideal resistors and
+no kit models. A 50 ohm source resistor drives a matched T attenuator (16.67,
+66.67 and 16.67 ohm, L = 4 or 6.02 dB) into a noiseless 50 ohm load, and
+``.noise`` is run at 28 GHz with the circuit at 85 C (358.15 K). F is the total
+output noise power over the output noise power of the source resistor alone,
+from the vectors ``onoise_spectrum`` and ``onoise_r<source>``. The input-referred
+form, ``inoise_spectrum`` squared over 4kTR of the source, gives the same
+figures for cases a and b to the printed digits. The deck was run with
+ngspice 45 in batch mode on one thread::
+
+   OMP_NUM_THREADS=1 ngspice -b doc/runs/nf_source_temperature.sp
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 16
+
+   * - case
+     - condition
+     - NF (dB)
+   * - a
+     - every resistor at 85 C, the plan's implicit reference
+     - 6.0206
+   * - b
+     - source resistor held at 290 K with ``dtemp=-68.15``
+     - 6.7256
+   * - c
+     - closed form 1 + (L - 1) x 358.15/290
+     - 6.7256
+   * -
+     - source resistor given ``temp=16.85``
+     - 6.4241
+
+Case b matches case c to the printed digits. Rounding the hot corner to 358 K
+moves c by 0.0014 dB. The plan's reference (case a) returns the loss exactly,
+which is what the planned attenuator check would accept, and reads 0.705 dB
+below the figure for a 290 K source.
+
+The instance parameter ``temp`` cannot hold the source at 290 K. ngspice 45
+evaluated the noise of the resistor given ``temp=16.85`` at 317.0 K, which is
+the nominal temperature (27 C, 300.15 K) plus 16.85. Separate probes of the
+same circuit, not kept, moved that figure to 340.0 K at ``tnom`` = 50 C and
+left it unchanged between circuit temperatures of 27 C and 85 C. ``dtemp`` is
+honoured (290.0 K printed for case b), so the noise bench must set its source
+resistor with ``dtemp`` equal to 290 K minus the corner temperature.

@@ -1,0 +1,45 @@
+"""Differential cascode: ballasted common-emitter quads under a common-base row."""
+
+from dataclasses import dataclass
+
+from ..devices import Schematic, npn13g2
+from ..primitives.hbt_array import HbtArray
+
+PORTS = ["IN_P", "IN_N", "OUT_P", "OUT_N", "VCB", "VSS"]
+
+
+@dataclass
+class CascodeMain:
+    name: str = "cascode_main"
+    emitters_per_side: int = 10
+    ballast_w: float = 4.0
+    ballast_l: float = 0.5
+    base_nx: int = 5
+    base_devices_per_side: int = 2
+
+    def __post_init__(self):
+        if not isinstance(self.emitters_per_side, int) or self.emitters_per_side < 2 or self.emitters_per_side % 2:
+            raise ValueError(f"emitters_per_side must be an even whole number of at least 2, got {self.emitters_per_side!r}")
+        if not isinstance(self.base_nx, int) or not 1 <= self.base_nx <= 10:
+            raise ValueError(f"base_nx must be a whole number from 1 to 10 (npn13G2 Nx range), got {self.base_nx!r}")
+        if not isinstance(self.base_devices_per_side, int) or self.base_devices_per_side < 1:
+            raise ValueError(f"base_devices_per_side must be a whole number of at least 1, got {self.base_devices_per_side!r}")
+        self.array = HbtArray(name=self.name + "_ce", quads_per_row=self.emitters_per_side // 2, rows=1,
+                              ballast_w=self.ballast_w, ballast_l=self.ballast_l, emitter="VSS")
+
+    ports = PORTS
+
+    # common-emitter nets in the cell: A is the P side
+    NETS = {"CA": "CE_P", "CB": "CE_N", "BA": "IN_P", "BB": "IN_N", "VSS": "VSS"}
+
+    def schematic(self):
+        devices = [device.renamed("CE", self.NETS) for device in self.array.schematic().devices]
+        for side, collector, emitter in (("P", "OUT_P", "CE_P"), ("N", "OUT_N", "CE_N")):
+            for index in range(self.base_devices_per_side):
+                devices.append(npn13g2(f"QCB{side}{index}", collector, "VCB", emitter, "VSS", nx=self.base_nx))
+        return Schematic(self.name, self.ports, devices)
+
+    def draw(self, canvas, kit):
+        from .cascode_layout import draw_cascode
+
+        return draw_cascode(self, canvas, kit)

@@ -1,0 +1,116 @@
+"""SG13_dev PCells and the pin shapes read back from them (runs inside KLayout)."""
+
+import pya
+
+from . import tech
+from .draw import Box, from_dbox
+
+LIBRARY = "SG13_dev"
+
+
+class KitDevice:
+    """One PCell variant with its pins, ring and outline read from its own shapes."""
+
+    def __init__(self, layout, cell, name, params):
+        self.layout = layout
+        self.cell = cell
+        self.name = name
+        self.params = params
+        self.dbu = layout.dbu
+        self.bbox = from_dbox(cell.dbbox(), 1.0)
+
+    def _boxes(self, layer_name):
+        number, datatype = tech.layer(layer_name)
+        index = self.layout.find_layer(number, datatype)
+        if index is None:
+            return []
+        region = pya.Region(self.cell.begin_shapes_rec(index)).merged()
+        return [from_dbox(polygon.bbox(), self.dbu) for polygon in region.each()]
+
+    def _texts(self):
+        number, datatype = tech.layer("TEXT.drawing")
+        index = self.layout.find_layer(number, datatype)
+        found = []
+        if index is None:
+            return found
+        shapes = self.cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text():
+                point = shapes.trans() * shape.text.trans.disp
+                found.append((shape.text.string, point.x * self.dbu, point.y * self.dbu))
+            shapes.next()
+        return found
+
+    def pin(self, text):
+        """The pin shape under the PCell's own label text (C, B, E)."""
+        for string, x, y in self._texts():
+            if string != text:
+                continue
+            for layer_name in ("Metal1.pin", "Metal2.pin"):
+                for box in self._boxes(layer_name):
+                    if box.contains(x, y):
+                        return layer_name.split(".")[0], box
+        raise tech.KitError(f"{self.name}: no pin shape under label {text}")
+
+    def metal(self, layer_name, inside):
+        """The drawn metal box that holds the box inside (a pin's full shape)."""
+        for box in self._boxes(layer_name):
+            if box.x1 <= inside.x1 and box.x2 >= inside.x2 and box.y1 <= inside.y1 and box.y2 >= inside.y2:
+                return box
+        raise tech.KitError(f"{self.name}: no {layer_name} shape around {inside}")
+
+    def ring(self):
+        """Outer and inner box of the PCell's substrate ring on Activ."""
+        number, datatype = tech.layer("Activ.drawing")
+        index = self.layout.find_layer(number, datatype)
+        region = pya.Region(self.cell.begin_shapes_rec(index)).merged()
+        for polygon in region.each():
+            if polygon.holes() == 1:
+                outer = from_dbox(polygon.bbox(), self.dbu)
+                hole = pya.Polygon(list(polygon.each_point_hole(0)))
+                return outer, from_dbox(hole.bbox(), self.dbu)
+        raise tech.KitError(f"{self.name}: no substrate ring on Activ")
+
+    def extent(self, layer_name):
+        """Lowest and highest y of every shape on a layer."""
+        boxes = self._boxes(layer_name)
+        if not boxes:
+            raise tech.KitError(f"{self.name}: nothing on {layer_name}")
+        return min(box.y1 for box in boxes), max(box.y2 for box in boxes)
+
+    def fingers(self):
+        """Centre x of every emitter window, left to right."""
+        return sorted(box.cx for box in self._boxes("EmWind.drawing"))
+
+    def heads(self):
+        """The two Metal1 terminal pads of a resistor, lower first."""
+        boxes = sorted(self._boxes("Metal1.pin"), key=lambda box: box.y1)
+        if len(boxes) != 2:
+            raise tech.KitError(f"{self.name}: expected two Metal1 pins, found {len(boxes)}")
+        return boxes
+
+
+class Kit:
+    """Creates and caches PCell variants in one layout."""
+
+    def __init__(self, layout):
+        if pya.Library.library_by_name(LIBRARY) is None:
+            raise tech.KitError(f"PCell library {LIBRARY} not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+        self.layout = layout
+        self._cache = {}
+
+    def device(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self._cache:
+            cell = self.layout.create_cell(name, LIBRARY, params)
+            if cell is None:
+                raise tech.KitError(f"PCell {name} could not be created with {params}")
+            self._cache[key] = KitDevice(self.layout, cell, name, params)
+        return self._cache[key]
+
+    def npn13g2(self, nx=1):
+        return self.device("npn13G2", Nx=nx)
+
+    def rppd(self, width, length):
+        return self.device("rppd", w=f"{width:g}u", l=f"{length:g}u", b="0")

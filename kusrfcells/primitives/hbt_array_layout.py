@@ -1,0 +1,212 @@
+"""Layout of HbtArray (runs inside KLayout)."""
+
+import pya
+
+from .. import tech
+from ..draw import Box
+from .hbt_array import RING_WIDTH
+
+TRUNK_HALF = 0.25
+STRAP_WIDTH = 1.0
+STRAP_SPACE = 0.4
+RAIL_HEIGHT = 1.0
+COLUMN_WIDTH = 0.6
+EDGE = 0.2
+DEVICE_TAG = 1
+
+
+class Frame:
+    """Placement of one device: local PCell coordinates to cell coordinates."""
+
+    def __init__(self, x, y, mirror):
+        self.x, self.y, self.mirror = x, y, mirror
+
+    def box(self, local):
+        if self.mirror:
+            local = local.mirrored_y()
+        return local.moved(self.x, self.y)
+
+    def band(self, y1, y2):
+        """A horizontal band given in local y, as absolute (low, high)."""
+        if self.mirror:
+            y1, y2 = -y2, -y1
+        return tech.snap(self.y + y1), tech.snap(self.y + y2)
+
+
+def contacted_ring(canvas, outer, inner):
+    """Metal1 and contacts on a PCell's substrate ring."""
+    region = pya.Region(canvas._ibox(outer)) - pya.Region(canvas._ibox(inner))
+    canvas.region("Metal1", region)
+    enclosure = tech.rule("Cnt.c") + 0.1
+    sides = [Box(outer.x1, outer.y1, outer.x2, inner.y1), Box(outer.x1, inner.y2, outer.x2, outer.y2)]
+    for side in sides:
+        canvas.cuts("Cont", side, 0.16, 0.2, enclosure + 0.05, 0.0)
+    sides = [Box(outer.x1, inner.y1, inner.x1, inner.y2), Box(inner.x2, inner.y1, outer.x2, inner.y2)]
+    for side in sides:
+        canvas.cuts("Cont", side, 0.16, 0.2, 0.0, 0.25)
+
+
+def draw_array(spec, canvas, kit):
+    npn = kit.npn13g2(1)
+    resistor = kit.rppd(spec.ballast_w, spec.ballast_l)
+
+    outer, inner = npn.ring()
+    if abs(outer.width - RING_WIDTH) > 1e-6:
+        raise tech.KitError(f"npn13G2 ring is {outer.width} um wide, the array assumes {RING_WIDTH} um")
+    _, base = npn.pin("B")
+    _, collector = npn.pin("C")
+    emitter = npn.metal("Metal2.drawing", npn.pin("E")[1])
+    low, high = npn.bbox.y1, npn.bbox.y2
+    head_low, head_high = resistor.heads()
+    rbox = resistor.bbox
+    poly_low, poly_high = resistor.extent("GatPoly.drawing")
+
+    # one pair of rows around the ballast strip; the lower row is mirrored, so its top is -low
+    gap = tech.rule("EXTB.c") + 0.09
+    resistor_bottom = -low + gap - rbox.y1
+    resistor_top = resistor_bottom + poly_high + tech.rule("Gat.b") + 0.12 - poly_low
+    upper_row = resistor_top + rbox.y2 + gap - low
+    pair_pitch = upper_row + high + high
+
+    columns = 2 * spec.quads_per_row
+    pattern = spec.pattern()
+    frames = []
+    for index, row in enumerate(pattern):
+        pair, upper = divmod(index, 2)
+        y = pair * pair_pitch + (upper_row if upper else 0.0)
+        frames.append([Frame(column * spec.pitch, y, mirror=not upper) for column in range(columns)])
+
+    first_x = 0.0
+    last_x = (columns - 1) * spec.pitch
+    bottom_ring = frames[0][0].box(outer).y1
+    top_ring = frames[-1][0].box(outer).y2
+    rail_low = Box(0, bottom_ring - RAIL_HEIGHT, 1, bottom_ring)
+    rail_high = Box(0, top_ring, 1, top_ring + RAIL_HEIGHT)
+
+    # side straps: collectors innermost, then bases, then the emitter bus
+    left_column = Box(first_x + outer.x1 - COLUMN_WIDTH, rail_low.y1, first_x + outer.x1, rail_high.y2)
+    right_column = Box(last_x + outer.x2, rail_low.y1, last_x + outer.x2 + COLUMN_WIDTH, rail_high.y2)
+    left_names = ["CA", "BA"] + (["E"] if spec.emitter == "E" else [])
+    right_names = ["CB", "BB"]
+    straps = {}
+    edge = left_column.x2
+    for name in left_names:
+        x2 = edge if name == "CA" else edge - STRAP_SPACE
+        straps[name] = Box(x2 - STRAP_WIDTH, rail_low.y1, x2, rail_high.y2)
+        edge = straps[name].x1
+    left_edge = edge - EDGE
+    edge = right_column.x1
+    for name in right_names:
+        x1 = edge if name == "CB" else edge + STRAP_SPACE
+        straps[name] = Box(x1, rail_low.y1, x1 + STRAP_WIDTH, rail_high.y2)
+        edge = straps[name].x2
+    right_edge = max(edge + EDGE, right_column.x2 + EDGE)
+    rail_low = Box(left_edge, rail_low.y1, right_edge, rail_low.y2)
+    rail_high = Box(left_edge, rail_high.y1, right_edge, rail_high.y2)
+
+    for strap in straps.values():
+        canvas.rect("Metal4", strap)
+    for box in (rail_low, rail_high, left_column, right_column):
+        canvas.rect("Metal1", box)
+
+    # devices, their rings and the bridges between rings
+    for row_frames, row in zip(frames, pattern):
+        for frame, side in zip(row_frames, row):
+            instance = canvas.place(npn.cell, frame.x, frame.y, mirror=frame.mirror)
+            instance.set_property(DEVICE_TAG, side)
+            contacted_ring(canvas, frame.box(outer), frame.box(inner))
+        for left, right in zip(row_frames, row_frames[1:]):
+            a, b = left.box(outer), right.box(outer)
+            canvas.rect("Metal1", Box(a.x2, a.y1, b.x1, a.y2))
+    for index in range(1, len(frames) - 1, 2):
+        below = frames[index][0].box(inner).y2
+        above = frames[index + 1][0].box(inner).y1
+        canvas.rect("Metal1", Box(frames[index][0].box(outer).x1, below,
+                                  frames[index][-1].box(outer).x2, above))
+
+    # collector and base tracks on Metal3
+    def tracks(frame):
+        base_a = frame.band(base.y1 - 0.69, base.y1 - 0.29)
+        base_b = frame.band(base.y1 - 1.34, base.y1 - 0.94)
+        collector_a = frame.band(collector.y2 + 0.35, collector.y2 + 0.85)
+        collector_b = frame.band(collector.y2 + 1.15, collector.y2 + 1.65)
+        return {"BA": base_a, "BB": base_b, "CA": collector_a, "CB": collector_b}
+
+    reach = {
+        "CA": (straps["CA"].x1, last_x + 1.0),
+        "BA": (straps["BA"].x1, last_x + 1.0),
+        "CB": (first_x - 1.0, straps["CB"].x2),
+        "BB": (first_x - 1.0, straps["BB"].x2),
+    }
+    for row_frames in frames:
+        for name, (y1, y2) in tracks(row_frames[0]).items():
+            x1, x2 = reach[name]
+            track = canvas.rect("Metal3", Box(x1, y1, x2, y2))
+            canvas.via("Metal3", "Metal4", Box(straps[name].x1, track.y1, straps[name].x2, track.y2))
+
+    # per-device base jog, collector block and emitter trunk
+    jog_right = -TRUNK_HALF - (tech.rule("Mn.e") + 0.02)
+    for row_frames, row in zip(frames, pattern):
+        for frame, side in zip(row_frames, row):
+            own = tracks(frame)
+            base_pad = frame.box(Box(base.x1, base.y1, jog_right, base.y2))
+            canvas.via("Metal1", "Metal2", base_pad)
+            y1, y2 = own["B" + side]
+            jog = Box(base_pad.x1, min(base_pad.y1, y1), base_pad.x2, max(base_pad.y2, y2))
+            canvas.rect("Metal2", jog)
+            canvas.via("Metal2", "Metal3", Box(jog.x1, y1, jog.x2, y2))
+
+            y1, y2 = own["C" + side]
+            bar = frame.box(collector)
+            canvas.via("Metal1", "Metal2", bar)
+            block = Box(bar.x1, min(bar.y1, y1), bar.x2, max(bar.y2, y2))
+            canvas.rect("Metal2", block)
+            canvas.via("Metal2", "Metal3", Box(block.x1, y1, block.x2, y2))
+
+    # ballast strip: one resistor per device, inner heads joined by the emitter bus
+    bus_boxes = []
+    for pair in range(spec.rows):
+        lower_frames, upper_frames = frames[2 * pair], frames[2 * pair + 1]
+        base_y = lower_frames[0].y
+        bottom_y = base_y + resistor_bottom
+        top_y = base_y + resistor_top
+        for lower, upper in zip(lower_frames, upper_frames):
+            x = lower.x - spec.ballast_w / 2
+            canvas.place(resistor.cell, x, bottom_y)
+            canvas.place(resistor.cell, x, top_y)
+            for frame, head in ((lower, head_low.moved(x, bottom_y)), (upper, head_high.moved(x, top_y))):
+                reach_box = frame.box(emitter)
+                trunk_x1, trunk_x2 = frame.x - TRUNK_HALF, frame.x + TRUNK_HALF
+                if frame.mirror:
+                    trunk = Box(trunk_x1, reach_box.y2 - 0.1, trunk_x2, head.y2)
+                else:
+                    trunk = Box(trunk_x1, head.y1, trunk_x2, reach_box.y1 + 0.1)
+                canvas.rect("Metal2", trunk)
+                canvas.via("Metal1", "Metal2", Box(trunk_x1, head.y1, trunk_x2, head.y2))
+        bus_low = bottom_y + head_high.y1
+        bus_high = top_y + head_low.y2
+        heads_x1 = first_x - spec.ballast_w / 2 + head_low.x1
+        heads_x2 = last_x - spec.ballast_w / 2 + head_low.x2
+        if spec.emitter == "VSS":
+            bus = Box(left_column.x1, bus_low, right_column.x2, bus_high)
+        else:
+            bus = Box(heads_x1, bus_low, heads_x2, bus_high)
+        canvas.rect("Metal1", bus)
+        upper_bus = Box(heads_x1, bus_low, heads_x2, bus_high)
+        canvas.rect("Metal2", upper_bus)
+        canvas.via("Metal1", "Metal2", upper_bus)
+        if spec.emitter == "E":
+            band = Box(straps["E"].x1, bus_low, heads_x2, bus_high)
+        else:
+            band = upper_bus
+        canvas.rect("Metal3", band)
+        canvas.via("Metal2", "Metal3", upper_bus)
+        if spec.emitter == "E":
+            canvas.via("Metal3", "Metal4", Box(straps["E"].x1, bus_low, straps["E"].x2, bus_high))
+        bus_boxes.append(bus)
+
+    ports = {name: ("Metal4", strap) for name, strap in straps.items()}
+    ports["VSS"] = ("Metal1", rail_low)
+    outline = Box(left_edge, rail_low.y1, right_edge, rail_high.y2)
+    return {"ports": ports, "outline": outline, "rail_high": rail_high, "straps": straps,
+            "device_x": (first_x, last_x), "ring": outer}

@@ -1,0 +1,51 @@
+# klayout -zz -r scripts/build_gds.py -rd outdir=build/gds [-rd cells="a b"]
+import os
+import sys
+import traceback
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, root)
+
+import pya  # noqa: E402
+
+from kusrfcells.cells import catalogue  # noqa: E402
+from kusrfcells.draw import Canvas  # noqa: E402
+from kusrfcells.kit import Kit  # noqa: E402
+
+
+def build(spec, path):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(spec.name)
+    canvas = Canvas(layout, top)
+    drawn = spec.draw(canvas, Kit(layout))
+    missing = [port for port in spec.ports if port not in drawn["ports"]]
+    if missing:
+        raise RuntimeError(f"{spec.name}: ports not drawn: {missing}")
+    for port in spec.ports:
+        metal, box = drawn["ports"][port]
+        canvas.pin(metal, port, box)
+    layout.write(path)
+
+
+def main():
+    outdir = globals().get("outdir") or "build/gds"
+    wanted = (globals().get("cells") or "").split()
+    cells = catalogue()
+    unknown = [name for name in wanted if name not in cells]
+    if unknown:
+        raise SystemExit(f"unknown cells: {unknown}")
+    os.makedirs(outdir, exist_ok=True)
+    for name in wanted or list(cells):
+        build(cells[name], os.path.join(outdir, name + ".gds"))
+        print(f"wrote {outdir}/{name}.gds")
+
+
+try:
+    main()
+except SystemExit:
+    raise
+except Exception:
+    traceback.print_exc()
+    sys.exit(1)
