@@ -26,7 +26,10 @@ def build(spec, path):
     for port in spec.ports:
         metal, box = drawn["ports"][port]
         canvas.pin(metal, port, box)
-    layout.write(path)
+    # no $$$CONTEXT_INFO$$$ cell: the GDS holds plain cells only
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(path, options)
 
 
 def main():

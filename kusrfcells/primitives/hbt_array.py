@@ -6,6 +6,7 @@ collector tracks sit on the outer sides. Every device keeps its own PCell
 substrate ring, contacted and tied to VSS on Metal1.
 """
 
+import math
 from dataclasses import dataclass
 
 from .. import place, tech
@@ -17,8 +18,8 @@ RING_WIDTH = 6.3
 RPPD_MIN_W = 0.5
 RPPD_MIN_L = 0.5
 
-# rppd EXTBlock overhang on each side of the body width
-EXTBLOCK_OVERHANG = 0.2
+# rppd SalBlock and EXTBlock overhang on each side of the body width
+SALBLOCK_OVERHANG = 0.2
 
 PORTS = ["CA", "CB", "BA", "BB", "E", "VSS"]
 
@@ -59,11 +60,11 @@ class HbtArray:
             raise ValueError(f"emitter must be 'E' or 'VSS', got {self.emitter!r}")
 
     def widest_ballast(self):
-        # neighbouring EXTBlocks keep EXTB.b, and a separate emitter bus keeps
-        # M1.b from the VSS column beside the first ring
-        by_pitch = self.pitch - 2 * EXTBLOCK_OVERHANG - tech.rule("EXTB.b")
+        # neighbouring resistors keep Sal.b between their SalBlocks, and a
+        # separate emitter bus keeps M1.b from the VSS column beside the first ring
+        by_pitch = self.pitch - 2 * SALBLOCK_OVERHANG - max(tech.rule("EXTB.b"), tech.rule("Sal.b"))
         by_column = RING_WIDTH - 2 * (tech.rule("M1.b") + 0.02)
-        return tech.snap(min(by_pitch, by_column) - tech.GRID / 2)
+        return math.floor(round(min(by_pitch, by_column) / tech.GRID, 6)) * tech.GRID
 
     def pattern(self):
         return place.cross_quads(self.quads_per_row, self.rows)

@@ -12,7 +12,9 @@ STRAP_SPACE = 0.4
 RAIL_HEIGHT = 1.0
 COLUMN_WIDTH = 0.6
 EDGE = 0.2
-DEVICE_TAG = 1
+# GDS instance properties that name each device's side and quad for the centroid check
+SIDE_TAG = 1
+QUAD_TAG = 2
 
 
 class Frame:
@@ -110,10 +112,11 @@ def draw_array(spec, canvas, kit):
         canvas.rect("Metal1", box)
 
     # devices, their rings and the bridges between rings
-    for row_frames, row in zip(frames, pattern):
-        for frame, side in zip(row_frames, row):
+    for index, (row_frames, row) in enumerate(zip(frames, pattern)):
+        for column, (frame, side) in enumerate(zip(row_frames, row)):
             instance = canvas.place(npn.cell, frame.x, frame.y, mirror=frame.mirror)
-            instance.set_property(DEVICE_TAG, side)
+            instance.set_property(SIDE_TAG, side)
+            instance.set_property(QUAD_TAG, f"{index // 2}.{column // 2}")
             contacted_ring(canvas, frame.box(outer), frame.box(inner))
         for left, right in zip(row_frames, row_frames[1:]):
             a, b = left.box(outer), right.box(outer)
