@@ -1,0 +1,41 @@
+# kusrfcells
+
+kusrfcells is a Python library of RF layout primitives for the IHP SG13G2 kit, drawn on klayout.db with its own common-centroid placement and router, and the blocks built from it: a 28 GHz differential cascode Doherty power amplifier (`doherty_pa`) and a low-noise class-A cascode driver (`driver`).
+
+Each cell is described once in Python. Its layout is drawn inside `klayout -zz -r` from the kit's SG13_dev PCells, and its schematic netlist is rendered with jinja2 from the same parameters, so LVS holds the drawn layout to the designed circuit.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make pa` | builds the layouts and netlists, then runs the Doherty PA's sign-off, `signoff run signoff/doherty_pa.toml` |
+| `make test` | builds every layout and netlist, then runs pytest |
+
+Both create the virtual environment `.venv` when it is missing. `.ci/run` is what CI runs: `make test`, then `signoff run` on each of the four configurations (`primitives`, `cascode`, `driver`, `doherty_pa`), and it prints `signoff/pending` at the end.
+
+## Tools
+
+The project needs the machine's `signoff` command, KLayout 0.30, ngspice 45, Magic and Netgen, and the ihp-sg13g2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off and none of its checks is repeated here. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which names every row, cell and fault that is not built or not met yet, each with its reason.
+
+Every package that the specification names is served by PyPI and is used as named: numpy, scipy, scikit-rf, gdstk, jinja2, matplotlib and pytest.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `kusrfcells/tech.py` | layer numbers from the kit's layer properties, rule values from the kit's DRC rule table, 5 nm grid |
+| `kusrfcells/kit.py` | SG13_dev PCell variants, with pins, rings and emitter windows read from their own shapes |
+| `kusrfcells/place.py` | cross-quad patterns and centroid arithmetic |
+| `kusrfcells/primitives/` | `hbt_array`: differential npn13G2 pair in cross-quads with rppd emitter ballast |
+| `kusrfcells/blocks/` | `cascode`: differential cascode on a ballasted quad array |
+| `kusrfcells/centroids.py` | centroid check of the quads in a built GDS |
+| `scripts/build_gds.py` | the KLayout entry point that writes `build/gds/CELL.gds` |
+| `netlist/` | committed schematics, held equal to `build/netlist/` by signoff's `[[rebuilt]]` check |
+| `signoff/` | configurations, the copied lock (`*.limits.toml`, never edited) and `pending` |
+| `doc/` | design review, reports and runs |
+
+Code that runs inside KLayout uses only klayout.db, pya, numpy and the standard library, because KLayout runs the system Python and not the virtual environment.
+
+## Lock
+
+The specification's corners and rows are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and committed unchanged. `signoff lock` compares the copies.
