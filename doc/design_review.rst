@@ -14,8 +14,9 @@ given after the table. S1 needs the PA, which is not built yet.
 
 The fixes of R1 to R15 are part of the plan. Those of S1 and S2 are rules for
 the power and noise benches (kusrfcells architecture, Benches and figures, and
-Own checks and their cross-checks), which do not exist yet. No row is covered
-by a test yet, and the last column names the open work that will cover it.
+Own checks and their cross-checks), which do not exist yet and whose rules are
+written in ``doc/benches.rst``. Only the cost rows have a first figure so far,
+and the last column names the open work that will cover each of the others.
 
 Findings
 --------
@@ -42,9 +43,8 @@ Findings
        node from its dissipation, within a fixed count. The bench uses at most
        40 points a period and 8 drive levels, and the cost of one run is
        measured before any budget is set.
-     - Not covered yet. "Central cells: ballasted HBT quads and the
-       differential cascode, through layout and signoff in CI" gives the first
-       cost figure of one transient run (``doc/reports/flow_times.rst``). The
+     - Partly. The first cost figure, 35 ms of CPU a period on the extracted
+       ``cascode_main`` (``doc/reports/flow_times.rst``), is measured. The
        settling test comes with "S-parameter and power benches with their
        measurement code, on the cascode".
    * - R2
@@ -55,9 +55,8 @@ Findings
      - blocks CI
      - The budget counts 99 power runs, and the cost of one power run is the
        flow's first performance figure.
-     - Not covered yet. The first cost figure comes with "Central cells:
-       ballasted HBT quads and the differential cascode, through layout and
-       signoff in CI". The time with both faults can first be measured in
+     - Partly. The first cost figure is in ``doc/reports/flow_times.rst``.
+       The time with both faults can first be measured in
        "The Doherty stage at schematic level, with the two named faults".
    * - R3
      - Psat follows the main's largest current, because the load voltage is
@@ -208,11 +207,10 @@ Findings
        pass a level. A bracketing search starts from a committed drive plan
        and extends, bounded by count, when Psat is not bracketed. The budget
        is reallocated from the measured cost.
-     - Not covered yet. "Central cells: ballasted HBT quads and the
-       differential cascode, through layout and signoff in CI" gives the first
-       cost figure of one transient run (``doc/reports/flow_times.rst``), and
+     - Partly. One transient of the extracted ``cascode_main`` costs 35 ms
+       of CPU a period, 70 % of the budget (``doc/reports/flow_times.rst``).
        "S-parameter and power benches with their measurement code, on the
-       cascode" measures the power bench on the schematic.
+       cascode" measures the power bench itself on the schematic.
    * - R15
      - ``make extracted`` fails as planned, because ``signoff extract``
        refuses a cut cell whose schematic still holds an inductor2, which
@@ -238,10 +236,11 @@ Findings
        number of periods, so f0/2 falls on a bin. The row stands in
        ``signoff/pending`` until the power bench exists.
      - Not built yet, and no simulation was run because the PA does not
-       exist. The spur figure comes with "S-parameter and power benches with
-       their measurement code, on the cascode", and the row is first held on
-       the PA in "The Doherty stage at schematic level, with the two named
-       faults".
+       exist. The row ``spur`` is in ``signoff/doherty_pa.toml`` and on the
+       pending list, and the rule is in ``doc/benches.rst``. The spur figure
+       comes with "S-parameter and power benches with their measurement code,
+       on the cascode", and the row is first held on the PA in "The Doherty
+       stage at schematic level, with the two named faults".
    * - S2
      - NF is defined for a 290 K source, but the plan sets no source
        temperature and an ngspice resistor follows the corner, 358 K at
@@ -254,8 +253,10 @@ Findings
        source resistor set by ``dtemp`` (not ``temp``, see below). Its
        cross-check is an attenuator of loss L at 358 K, for which F must equal
        1 + (L - 1) x 358/290.
-     - Shown by the run below. The noise bench and its cross-check are not
-       covered yet and come with the driver work.
+     - Shown by the run below. The cross-check is the row ``nf_reference``
+       of ``signoff/driver.toml``, on the pending list until the noise bench
+       exists, and the rule is in ``doc/benches.rst``. Both come with the
+       driver work.
 
 Source temperature of the noise figure
 --------------------------------------

@@ -1,0 +1,102 @@
+Flow times
+==========
+
+Cost of one power transient
+---------------------------
+
+The power bench's budget allows 30 s of CPU for one run of about 600 periods,
+or 50 ms a period (design review R1, R2 and R14). The first figure is one
+transient of ``cascode_main`` with the deck ``benches/cost/power_cost.sp``: a
+class-AB bias of 0.30 mA an emitter (common-emitter bases at 0.84 V from an
+ideal bias tee, common-base bases at 1.7 V, VCC 2.5 V through ideal chokes),
+50 ohm a side through an ideal DC block with an ideal parallel tank tuned to
+28 GHz less 23.7 fF of collector capacitance, a differential 28 GHz sine of
+0 dBm available from 100 ohm, 100 periods with a maximum step of a fortieth
+of a period, typical models at 27 C, and one thread.
+
+The runs were made at commit 3803590 with
+``benches/cost/run_cost.sh NETLIST OUTDIR``, once on the schematic
+``netlist/cascode_main.spice`` and once on ``build/extracted/cascode_main.spice``
+from ``signoff extract signoff/cascode.toml cascode_main``. The extracted
+netlist holds 44 devices, 227 coupling capacitors and no wire resistance,
+because Magic extracts none on nets that touch an npn13G2. The CPU time is
+ngspice's total analysis time, the median of repeated runs on an 8-core
+2.0 GHz Xeon under a load average of 1 to 2, which moved single runs by up to
+40 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - runs
+     - CPU s (median, range)
+     - time points
+     - ms a period
+     - us a point
+   * - schematic
+     - 9
+     - 2.81 (2.63 to 4.13)
+     - 4008
+     - 28.1
+     - 701
+   * - extracted
+     - 8
+     - 3.50 (3.11 to 4.37)
+     - 4008
+     - 35.0
+     - 873
+
+Every run accepted all 4008 points, so the step limit of a fortieth of a
+period set the step. On the extracted netlist the matrix fill-in rises from
+192 to 780 non-zeroes and the factor time about doubles. At 35 ms a period a
+600-period run of one cascode costs about 21 s, 70 % of the budget. The
+``doherty_pa`` block adds the auxiliary cascode, the bias network and the
+passive models, so its cost per period must be measured again on its own
+netlist before the budget of 99 power runs can be confirmed; if it grows with
+the device count it lands near 40 s a run, past the budget.
+
+The deck also prints the fundamental output power over the last 20 periods as
+a sanity figure: 12.14 dBm on the schematic and 10.16 dBm on the extracted
+netlist, at 0 dBm available with an unmatched input. The schematic figure
+agreed with a numpy FFT of the same waveform. It is not a Psat or gain result.
+
+Build and sign-off steps
+------------------------
+
+Measured on a clean clone at commit 7fb7f95 on the same 8-core machine, with
+``/usr/bin/time``, one step after another. ``make test`` includes the GDS and
+netlist builds and pytest. signoff uses several cores, so its CPU time exceeds
+its wall time, and a 2-core machine will take longer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall s
+     - CPU s (user + sys)
+   * - ``make gds``
+     - 3.6
+     - 3.6
+   * - ``make netlists``
+     - 0.2
+     - 0.2
+   * - ``make test``
+     - 4.8
+     - 5.7
+   * - ``signoff run signoff/primitives.toml``
+     - 12.7
+     - 31.8
+   * - ``signoff run signoff/cascode.toml``
+     - 12.6
+     - 29.2
+   * - ``signoff run signoff/driver.toml``
+     - 1.3
+     - 2.2
+   * - ``signoff run signoff/doherty_pa.toml``
+     - 2.7
+     - 4.2
+
+The whole of ``.ci/run`` on a clean clone with an empty HOME, including the
+creation of the virtual environment from PyPI, took 86 s of wall time and
+122 s of CPU. No bench runs yet, so these figures hold DRC, LVS and extraction
+only.
