@@ -68,7 +68,7 @@ def draw_array(spec, canvas, kit):
     resistor_bottom = -low + gap - rbox.y1
     resistor_top = resistor_bottom + poly_high + tech.rule("Gat.b") + 0.12 - poly_low
     upper_row = resistor_top + rbox.y2 + gap - low
-    pair_pitch = upper_row + high + high
+    pair_pitch = upper_row + 2 * high
 
     columns = 2 * spec.quads_per_row
     pattern = spec.pattern()
@@ -82,29 +82,29 @@ def draw_array(spec, canvas, kit):
     last_x = (columns - 1) * spec.pitch
     bottom_ring = frames[0][0].box(outer).y1
     top_ring = frames[-1][0].box(outer).y2
-    rail_low = Box(0, bottom_ring - RAIL_HEIGHT, 1, bottom_ring)
-    rail_high = Box(0, top_ring, 1, top_ring + RAIL_HEIGHT)
+    bottom = bottom_ring - RAIL_HEIGHT
+    top = top_ring + RAIL_HEIGHT
 
     # side straps: collectors innermost, then bases, then the emitter bus
-    left_column = Box(first_x + outer.x1 - COLUMN_WIDTH, rail_low.y1, first_x + outer.x1, rail_high.y2)
-    right_column = Box(last_x + outer.x2, rail_low.y1, last_x + outer.x2 + COLUMN_WIDTH, rail_high.y2)
+    left_column = Box(first_x + outer.x1 - COLUMN_WIDTH, bottom, first_x + outer.x1, top)
+    right_column = Box(last_x + outer.x2, bottom, last_x + outer.x2 + COLUMN_WIDTH, top)
     left_names = ["CA", "BA"] + (["E"] if spec.emitter == "E" else [])
     right_names = ["CB", "BB"]
     straps = {}
     edge = left_column.x2
     for name in left_names:
         x2 = edge if name == "CA" else edge - STRAP_SPACE
-        straps[name] = Box(x2 - STRAP_WIDTH, rail_low.y1, x2, rail_high.y2)
+        straps[name] = Box(x2 - STRAP_WIDTH, bottom, x2, top)
         edge = straps[name].x1
     left_edge = edge - EDGE
     edge = right_column.x1
     for name in right_names:
         x1 = edge if name == "CB" else edge + STRAP_SPACE
-        straps[name] = Box(x1, rail_low.y1, x1 + STRAP_WIDTH, rail_high.y2)
+        straps[name] = Box(x1, bottom, x1 + STRAP_WIDTH, top)
         edge = straps[name].x2
     right_edge = max(edge + EDGE, right_column.x2 + EDGE)
-    rail_low = Box(left_edge, rail_low.y1, right_edge, rail_low.y2)
-    rail_high = Box(left_edge, rail_high.y1, right_edge, rail_high.y2)
+    rail_low = Box(left_edge, bottom, right_edge, bottom_ring)
+    rail_high = Box(left_edge, top_ring, right_edge, top)
 
     for strap in straps.values():
         canvas.rect("Metal4", strap)
@@ -167,7 +167,6 @@ def draw_array(spec, canvas, kit):
             canvas.via("Metal2", "Metal3", Box(block.x1, y1, block.x2, y2))
 
     # ballast strip: one resistor per device, inner heads joined by the emitter bus
-    bus_boxes = []
     for pair in range(spec.rows):
         lower_frames, upper_frames = frames[2 * pair], frames[2 * pair + 1]
         base_y = lower_frames[0].y
@@ -206,7 +205,6 @@ def draw_array(spec, canvas, kit):
         canvas.via("Metal2", "Metal3", upper_bus)
         if spec.emitter == "E":
             canvas.via("Metal3", "Metal4", Box(straps["E"].x1, bus_low, straps["E"].x2, bus_high))
-        bus_boxes.append(bus)
 
     ports = {name: ("Metal4", strap) for name, strap in straps.items()}
     ports["VSS"] = ("Metal1", rail_low)
