@@ -1,0 +1,65 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from . import sparams, tuning
+
+
+def sp(path):
+    return sparams.figures(sparams.read_sweep(path))
+
+
+def sp_tuned(path):
+    """The sp figures and the gain with an ideal bench tank and input match."""
+    network = sparams.read_sweep(path)
+    values = sparams.figures(network)
+    differential, _ = sparams.mixed_mode(network)
+    index = int(numpy.argmin(numpy.abs(differential.f - sparams.CENTRE_HZ)))
+    if abs(differential.f[index] - sparams.CENTRE_HZ) > sparams.EDGE_HZ:
+        raise sparams.SparamError(f"{path}: no point at {sparams.CENTRE_HZ / 1e9:g} GHz for the bench tuning")
+    values["gain_tuned_db"] = tuning.tune(differential.s[index], sparams.CENTRE_HZ).gain_db
+    return values
+
+
+# bench name: (file the deck writes, figures from that file)
+BENCHES = {
+    "sp": ("sp.txt", sp),
+    "sp_tuned": ("sp.txt", sp_tuned),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kusrfcells.rf.measure", description="Print a bench's figures from what its deck wrote.")
+    parser.add_argument("bench", help=f"one of: {', '.join(BENCHES)}")
+    parser.add_argument("--file", type=Path, help="data file to read in place of the one in $SIGNOFF_DIR")
+    arguments = parser.parse_args(argv)
+
+    if arguments.bench not in BENCHES:
+        print(f"error: unknown bench {arguments.bench!r}, expected one of: {', '.join(BENCHES)}", file=sys.stderr)
+        return 2
+    name, measure = BENCHES[arguments.bench]
+
+    path = arguments.file
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("error: SIGNOFF_DIR is not set and no --file was given", file=sys.stderr)
+            return 2
+        path = Path(folder) / name
+
+    try:
+        values = measure(path)
+    except (sparams.SparamError, tuning.TuningError, OSError) as error:
+        print(f"error: {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for figure, value in values.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

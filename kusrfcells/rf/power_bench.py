@@ -1,0 +1,465 @@
+"""Power bench: a drive staircase on one cell, each level settled electrically and thermally.
+
+Runs as a signoff command bench. Each drive level is one or more ngspice
+transients; between passes the HBT thermal nodes are preset to the steady
+temperature rise estimated from the previous pass, because the thermal time
+constant (about 136 periods) is far longer than any window the budget allows.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from . import power, sparams, tuning
+
+KIT = "ihp-sg13g2"
+BVCEO = 1.6
+BVCBO = 4.8
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Hbt:
+    name: str
+    collector: str
+    base: str
+    emitter: str
+    nx: int
+    path: str = ""
+
+    @property
+    def tau(self):
+        # rth * cth of the kit's npn13G2 model card: 3.26e3 (4/Nx)^0.9 ohm x 1.6e-12 (Nx/4)^0.95 F
+        return 3.26e3 * 1.6e-12 * (self.nx / 4.0) ** 0.05
+
+
+def _hbt(words, source, path):
+    models = [word for word in words[1:] if "=" not in word]
+    if not models or models[-1].lower() != "npn13g2":
+        return None
+    if len(models) != 5:
+        raise BenchError(f"{source}: cannot read the terminals of {words[0]}")
+    params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    return Hbt(words[0].lower(), *[node.lower() for node in models[:3]], nx=int(float(params.get("nx", "1"))),
+               path=path)
+
+
+def read_hbts(netlist, cell, path="xdut"):
+    """npn13G2 instances of a cell's subcircuit, with their terminal nets and Nx."""
+    inside = False
+    ports = None
+    found = []
+    for raw in Path(netlist).read_text().splitlines():
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+            ports = [word for word in words[2:] if "=" not in word]
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            break
+        if inside and words[0][0] in "xX":
+            hbt = _hbt(words, netlist, path)
+            if hbt:
+                found.append(hbt)
+    if ports is None:
+        raise BenchError(f"{netlist}: no subcircuit {cell}")
+    if not found:
+        raise BenchError(f"{netlist}: no npn13G2 in {cell}")
+    return [port.lower() for port in ports], found
+
+
+def read_bench_hbts(circuit):
+    """npn13G2 instances at the top level of a bench circuit (a reference device, say)."""
+    found = []
+    depth = 0
+    for raw in Path(circuit).read_text().splitlines():
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        depth += keyword == ".subckt"
+        depth -= keyword.startswith(".ends")
+        if depth == 0 and keyword[0] == "x":
+            hbt = _hbt(words, circuit, "")
+            if hbt:
+                found.append(hbt)
+    return found
+
+
+class Bench:
+    def __init__(self, plan_path, header, netlist, folder):
+        self.plan = json.loads(Path(plan_path).read_text())
+        for key in ("cell", "circuit", "sp_deck", "cblock", "instance", "nodes", "f0", "r_source", "r_load",
+                    "load", "supplies", "current_supplies",
+                    "levels_dbm", "step_db", "max_levels", "compression_db", "points_per_period",
+                    "warm_periods", "window_periods", "spacing_periods", "max_passes"):
+            if key not in self.plan:
+                raise BenchError(f"{plan_path}: no '{key}'")
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.circuit = Path(self.plan["circuit"]).resolve()
+        self.sp_deck = Path(self.plan["sp_deck"]).resolve()
+        for path in (self.header, self.netlist, self.circuit, self.sp_deck):
+            if not path.is_file():
+                raise BenchError(f"missing file {path}")
+        self.instance = self.plan["instance"].lower()
+        ports, self.hbts = read_hbts(self.netlist, self.plan["cell"], self.instance)
+        # bench devices self-heat too, and a reference that drifts moves the whole bias
+        self.hbts += read_bench_hbts(self.circuit)
+        if len(ports) != len(self.plan["nodes"]):
+            raise BenchError(f"{self.plan['cell']} has {len(ports)} ports, the plan connects {len(self.plan['nodes'])}")
+        self.ports = dict(zip(ports, self.plan["nodes"]))
+        self.f0 = float(self.plan["f0"])
+        self.period = 1.0 / self.f0
+        self.cpu = 0.0
+        self.runs = 0
+        self.log = []
+        self.tuned = None
+        self.vref = None
+
+    def node(self, hbt, net):
+        if not hbt.path:
+            return net
+        if net in self.ports:
+            return self.ports[net]
+        return f"{hbt.path}.{net}"
+
+    @staticmethod
+    def _full(hbt):
+        return f"{hbt.path}.{hbt.name}" if hbt.path else hbt.name
+
+    def thermal(self, hbt):
+        return f"{self._full(hbt)}.t"
+
+    def probe(self, hbt):
+        return f"@q.{self._full(hbt)}.qnpn13g2[ie]"
+
+    def vectors(self):
+        names = [f"v({node})" for node in self.plan["load"]]
+        for supply, node in self.plan["supplies"].items():
+            names += [f"v({node})", f"i({supply.lower()})"]
+        for node, _ in self.plan["current_supplies"].values():
+            names.append(f"v({node})")
+        nodes = sorted({self.node(hbt, net) for hbt in self.hbts for net in (hbt.collector, hbt.emitter)} - {"0"})
+        names += [f"v({node})" for node in nodes]
+        names += [f"v({self.thermal(hbt)})" for hbt in self.hbts]
+        names += [self.probe(hbt) for hbt in self.hbts]
+        return names
+
+    def includes(self):
+        return [f".include {self.header.resolve()}", f".include {self.netlist.resolve()}"]
+
+    def deck(self, amp, periods, presets):
+        step = self.period / self.plan["points_per_period"]
+        tuned = self.tuned
+        lines = [f"power bench {self.plan['cell']}"] + self.includes() + [
+            f".param f0={self.f0:.9g} amp={amp:.9g} cblock={self.plan['cblock']:.6g}",
+            f".param ltank={tuned.ltank_side:.6g} lmatch={tuned.lmatch_side:.6g} cmatch={tuned.cmatch_side:.6g}",
+            f".param vref={self.vref:.6g}",
+            f".include {self.circuit}",
+        ]
+        # no presets: the operating point finds each device's own DC temperature
+        for hbt in self.hbts if presets is not None else []:
+            lines.append(f".ic v({self.thermal(hbt)})={presets[hbt.name]:.6g}")
+        vectors = " ".join(self.vectors())
+        lines += [
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"save {vectors}",
+            f"tran {step:.6g} {periods * self.period:.9g} 0 {step:.6g}",
+            f"wrdata waves.txt {vectors}",
+            "rusage all",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def ngspice(self, tag, text):
+        folder = self.folder / tag
+        folder.mkdir(parents=True, exist_ok=True)
+        spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+        if not spiceinit.is_file():
+            raise BenchError(f"missing {spiceinit}")
+        shutil.copy(spiceinit, folder / ".spiceinit")
+        (folder / "run.sp").write_text(text)
+        environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                env=environment)
+        (folder / "run.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
+            raise BenchError(f"ngspice failed in {folder} (see run.log)")
+        match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", result.stdout)
+        if not match:
+            raise BenchError(f"{folder}: no analysis time in the ngspice output")
+        self.cpu += float(match.group(1))
+        self.runs += 1
+        return folder
+
+    def run(self, tag, amp, periods, presets):
+        folder = self.ngspice(tag, self.deck(amp, periods, presets))
+        return read_waves(folder / "waves.txt", self.vectors())
+
+    def tune(self):
+        """Bench tank and input match from the sp deck at the quiescent point."""
+        lines = self.sp_deck.read_text().splitlines()
+        text = "\n".join(lines[:1] + self.includes() + lines[1:]).replace("rusage all", "")
+        if "rusage" not in text:
+            text = text.replace(".endc", "rusage all\n.endc")
+        folder = self.ngspice("tuning", text)
+        match = re.search(r"^vref_v = ([0-9.eE+-]+)", (folder / "run.log").read_text(), re.M)
+        if not match:
+            raise BenchError(f"{folder}: the sp deck printed no vref_v")
+        self.vref = float(match.group(1))
+        differential, _ = sparams.mixed_mode(sparams.read_sweep(folder / "sp.txt"))
+        index = int(numpy.argmin(numpy.abs(differential.f - self.f0)))
+        if abs(differential.f[index] - self.f0) > 1.0:
+            raise BenchError(f"the sp deck has no point at {self.f0 / 1e9:g} GHz")
+        self.tuned = tuning.tune(differential.s[index], self.f0, series_block=self.plan["cblock"])
+        return self.tuned
+
+    def figures(self, waves, end):
+        periods = self.plan["window_periods"]
+        time = waves["time"]
+        p, n = (waves[f"v({node})"] for node in self.plan["load"])
+        result = {"pout": power.fundamental_power(time, p, n, self.f0, periods, end, self.plan["r_load"])}
+        for supply, node in self.plan["supplies"].items():
+            current = -waves[f"i({supply.lower()})"]
+            result["pdc:" + supply] = power.dc_power_fft(time, waves[f"v({node})"], current, self.f0, periods, end)
+        return result
+
+    def level(self, index, pin_dbm, presets):
+        amp = math.sqrt(8.0 * self.plan["r_source"] * 1e-3 * 10 ** (pin_dbm / 10.0))
+        warm = self.plan["warm_periods"]
+        width = self.plan["window_periods"]
+        spacing = self.plan["spacing_periods"]
+        periods = warm + spacing + width
+        first_end = (warm + width) * self.period
+        last_end = periods * self.period
+        history = []
+        for attempt in range(1, self.plan["max_passes"] + 1):
+            # a new level's first pass only finds the thermal targets, so it is cut to two windows
+            short = attempt == 1 and presets is not None
+            length = warm + width if short else periods
+            early_end = warm * self.period if short else first_end
+            late_end = length * self.period
+            waves = self.run(f"level{index}_pass{attempt}", amp, length, presets)
+            time = waves["time"]
+            early = self.figures(waves, early_end)
+            late = self.figures(waves, late_end)
+            targets = {}
+            present = {}
+            for hbt in self.hbts:
+                trace = waves[f"v({self.thermal(hbt)})"]
+                start = power.dc(time, trace, self.f0, width, early_end)
+                stop = power.dc(time, trace, self.f0, width, late_end)
+                targets[hbt.name] = power.thermal_target(start, stop, late_end - early_end, hbt.tau)
+                present[hbt.name] = stop
+            electrical = power.settled(early, late)
+            thermal = power.thermal_converged(targets, present)
+            moves = power.settle_moves(early, late)
+            worst = max(abs(targets[name] - present[name]) for name in targets)
+            self.log.append(f"level {index} pass {attempt}{' (short)' if short else ''}: pin {pin_dbm:g} dBm, moves "
+                            + ", ".join(f"{key} {value:.4g}" for key, value in moves.items())
+                            + f", thermal target off by up to {worst:.3f} K")
+            if electrical and thermal and not short:
+                return self.summary(pin_dbm, waves, last_end, attempt), targets
+            history.append((presets, targets))
+            presets = self.next_presets(history, present)
+        raise BenchError(f"level {index} ({pin_dbm:g} dBm) did not settle in {self.plan['max_passes']} passes")
+
+    @staticmethod
+    def next_presets(history, present):
+        """Thermal presets for the next pass: the targets, or a secant step once two passes exist.
+
+        The collector current rises with temperature at a fixed base bias, so
+        the steady temperature is a fixed point of preset -> target whose
+        slope is positive; plain substitution converges slowly, and the secant
+        on each device's last two passes reaches it in one or two steps.
+        """
+        presets, targets = history[-1]
+        if len(history) < 2 or presets is None or history[-2][0] is None:
+            return dict(targets)
+        older_presets, older_targets = history[-2]
+        result = {}
+        for name, target in targets.items():
+            step = presets[name] - older_presets[name]
+            slope = (target - older_targets[name]) / step if abs(step) > 1e-6 else 0.0
+            slope = min(max(slope, 0.0), 0.9)
+            result[name] = presets[name] + (target - presets[name]) / (1.0 - slope)
+        return result
+
+    def summary(self, pin_dbm, waves, end, passes):
+        width = self.plan["window_periods"]
+        time = waves["time"]
+        late = self.figures(waves, end)
+        pdc_fft = 0.0
+        pdc_trapz = 0.0
+        for node, value in self.plan["current_supplies"].values():
+            voltage = waves[f"v({node})"]
+            current = numpy.full_like(time, value)
+            pdc_fft += abs(power.dc_power_fft(time, voltage, current, self.f0, width, end))
+            pdc_trapz += abs(power.dc_power_trapz(time, voltage, current, self.f0, width, end))
+        for supply, node in self.plan["supplies"].items():
+            voltage = waves[f"v({node})"]
+            current = -waves[f"i({supply.lower()})"]
+            # every supply counts at its magnitude, so a bias source that sinks current never flatters PAE
+            pdc_fft += abs(power.dc_power_fft(time, voltage, current, self.f0, width, end))
+            pdc_trapz += abs(power.dc_power_trapz(time, voltage, current, self.f0, width, end))
+        p, n = (waves[f"v({node})"] for node in self.plan["load"])
+        vce = {}
+        emitter = {}
+        # peaks from the record's own points in the window, means from the resampled window
+        inside = (time >= end - width * self.period * (1 + 1e-9)) & (time <= end * (1 + 1e-12))
+        for hbt in self.hbts:
+            collector = _node_wave(waves, self.node(hbt, hbt.collector), time)
+            emitter_voltage = _node_wave(waves, self.node(hbt, hbt.emitter), time)
+            vce[hbt.name] = float(numpy.max((collector - emitter_voltage)[inside]))
+            current = waves[self.probe(hbt)] / hbt.nx
+            emitter[hbt.name] = (float(numpy.max(numpy.abs(current[inside]))),
+                                 abs(power.dc(time, current, self.f0, width, end)))
+        pin = 10 ** (pin_dbm / 10.0) * 1e-3
+        return {
+            "pin_dbm": pin_dbm,
+            "pout_dbm": 10 * math.log10(late["pout"] / 1e-3),
+            "pae_pct": power.pae_pct(late["pout"], pin, pdc_fft),
+            "pdc_w": pdc_fft,
+            "pdc_check_pct": power.dc_check_pct(pdc_fft, pdc_trapz),
+            "spur_dbc": power.spur_dbc(time, p - n, self.f0, width, end),
+            "vce": vce,
+            "emitter": emitter,
+            "passes": passes,
+        }
+
+    def sweep(self):
+        levels = list(self.plan["levels_dbm"])
+        if not levels or levels != sorted(levels):
+            raise BenchError("the drive plan must rise")
+        if self.tuned is None:
+            self.tune()
+        done = []
+        presets = None
+        index = 0
+        while True:
+            result, presets = self.level(index, levels[index], presets)
+            done.append(result)
+            index += 1
+            if index < len(levels):
+                continue
+            compression = (done[0]["pout_dbm"] - done[0]["pin_dbm"]) - (result["pout_dbm"] - result["pin_dbm"])
+            if compression >= self.plan["compression_db"]:
+                return done
+            if len(levels) >= self.plan["max_levels"]:
+                raise BenchError(f"Psat not bracketed: {compression:.2f} dB of compression after {len(levels)} levels")
+            levels.append(levels[-1] + self.plan["step_db"])
+
+
+def _node_wave(waves, node, time):
+    if node == "0":
+        return numpy.zeros_like(time)
+    return waves[f"v({node})"]
+
+
+def read_waves(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: ngspice wrote no waveforms")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path}: too short")
+    header = lines[0].split()
+    if len(header) != len(names) + 1:
+        raise BenchError(f"{path}: {len(header)} columns, expected {len(names) + 1}")
+    try:
+        data = numpy.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path}: unreadable line ({error})") from None
+    if data.shape[1] != len(names) + 1 or not numpy.all(numpy.isfinite(data)):
+        raise BenchError(f"{path}: ragged or non-finite data")
+    waves = {"time": data[:, 0]}
+    for column, name in enumerate(names, start=1):
+        waves[name] = data[:, column]
+    return waves
+
+
+def report(levels, hbts, cpu, runs, tuned, out=sys.stdout):
+    psat = max(level["pout_dbm"] for level in levels)
+    print(f"bench tuning at {tuned.frequency / 1e9:g} GHz: tank {tuned.ltank_side * 1e12:.1f} pH a side, "
+          f"input {tuned.zin_side.real:.2f}{tuned.zin_side.imag:+.2f}j ohm a side matched by "
+          f"{tuned.cmatch_side * 1e15:.1f} fF and {tuned.lmatch_side * 1e12:.1f} pH, "
+          f"small-signal gain {tuned.gain_db:.2f} dB", file=out)
+    print("level  pin dBm  pout dBm  gain dB  PAE %  spur dBc  passes", file=out)
+    for index, level in enumerate(levels):
+        print(f"{index:5d}  {level['pin_dbm']:7.2f}  {level['pout_dbm']:8.2f}  "
+              f"{level['pout_dbm'] - level['pin_dbm']:7.2f}  {level['pae_pct']:5.1f}  "
+              f"{level['spur_dbc']:8.1f}  {level['passes']:6d}", file=out)
+    last = levels[-1]
+    print(f"HBT peak V_CE at the largest drive, against BVceo {BVCEO} V and BVcbo {BVCBO} V", file=out)
+    for hbt in hbts:
+        peak, dc = last["emitter"][hbt.name]
+        print(f"  {hbt.name:12s} Nx {hbt.nx:2d}  V_CE peak {last['vce'][hbt.name]:6.3f} V  "
+              f"emitter peak {peak * 1e3:6.3f} mA  DC {dc * 1e3:6.3f} mA", file=out)
+    vce_name, vce_peak = power.peak_abs({hbt.name: max(level["vce"][hbt.name] for level in levels) for hbt in hbts})
+    print(f"psat_dbm = {psat:.4f}", file=out)
+    print(f"pae_peak_pct = {max(level['pae_pct'] for level in levels):.4f}", file=out)
+    print(f"pae_bo6_pct = {power.backoff_pae([(level['pout_dbm'], level['pae_pct']) for level in levels]):.4f}",
+          file=out)
+    print(f"gain_ss_db = {levels[0]['pout_dbm'] - levels[0]['pin_dbm']:.4f}", file=out)
+    print(f"vce_peak_v = {vce_peak:.4f}", file=out)
+    print(f"emitter_peak_ma = {max(value[0] for level in levels for value in level['emitter'].values()) * 1e3:.4f}",
+          file=out)
+    print(f"emitter_dc_ma = {max(value[1] for level in levels for value in level['emitter'].values()) * 1e3:.4f}",
+          file=out)
+    print(f"spur_dbc = {max(level['spur_dbc'] for level in levels):.4f}", file=out)
+    print(f"pdc_check_pct = {max(level['pdc_check_pct'] for level in levels):.4f}", file=out)
+    print(f"bench_cpu_s = {cpu:.3f}", file=out)
+    print(f"bench_runs = {runs}", file=out)
+    return vce_name
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("plan")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    for key in ("header", "netlist", "folder"):
+        if not getattr(args, key):
+            print(f"power bench: no {key} (SIGNOFF_{key.upper()} unset)", file=sys.stderr)
+            return 2
+    try:
+        bench = Bench(args.plan, args.header, args.netlist, args.folder)
+        levels = bench.sweep()
+        for level in levels:
+            if level["pdc_check_pct"] > 1.0:
+                raise BenchError(f"DC power by FFT and by integration differ by {level['pdc_check_pct']:.2f} %")
+        report(levels, bench.hbts, bench.cpu, bench.runs, bench.tuned)
+    except (BenchError, ValueError, OSError) as error:
+        print(f"power bench: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if "bench" in locals():
+            Path(args.folder, "passes.log").write_text("\n".join(bench.log) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,198 @@
+import math
+from pathlib import Path
+
+import numpy
+import skrf
+
+PORTS = ("IN_P", "OUT_P", "IN_N", "OUT_N")
+Z0 = 50.0
+
+CENTRE_HZ = 28e9
+BAND_HZ = (26.5e9, 29.5e9)
+BAND_STEP_HZ = 100e6
+RANGE_HZ = (1e9, 80e9)
+RANGE_STEP_HZ = 1e9
+
+# a point within EDGE_HZ of a band edge or of another point is taken to sit
+# on it, because ngspice rounds the printed frequency
+EDGE_HZ = 1.0
+DUPLICATE_TOLERANCE = 1e-6
+
+
+class SparamError(ValueError):
+    pass
+
+
+def _names(count):
+    return [f"S_{row}_{column}" for row in range(1, count + 1) for column in range(1, count + 1)]
+
+
+def _parse_header(path, words, count):
+    if not words or words[0].lower() != "frequency":
+        raise SparamError(f"{path}: expected a header starting with 'frequency', found {' '.join(words[:3])!r}")
+    names = [word.upper() for word in words[1:]]
+    expected = _names(count)
+    if len(names) != 2 * len(expected):
+        raise SparamError(f"{path}: header names {len(names)} columns, expected {2 * len(expected)} (real and imaginary part of {count * count} vectors)")
+    columns = {}
+    for index in range(0, len(names), 2):
+        name = names[index]
+        if names[index + 1] != name or name not in expected or name in columns:
+            raise SparamError(f"{path}: header column {index + 2} is {names[index]!r}, not a real and imaginary pair of one S vector")
+        columns[name] = index + 1
+    return columns
+
+
+def read_sweep(path, count=4):
+    """Network of `count` ports from a wrdata file of S_i_j vectors, one or more sweeps."""
+    path = Path(path)
+    if not path.is_file():
+        raise SparamError(f"{path}: no such file")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise SparamError(f"{path}: not a text file") from None
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise SparamError(f"{path}: empty")
+
+    frequencies, matrices = [], []
+    columns = None
+    for number, words in enumerate(lines, start=1):
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            columns = _parse_header(path, words, count)
+            continue
+        if columns is None:
+            raise SparamError(f"{path}: data before any header, line {number}")
+        if len(values) != 1 + 2 * count * count:
+            raise SparamError(f"{path}: line {number} has {len(values)} columns, expected {1 + 2 * count * count}")
+        if not all(math.isfinite(value) for value in values):
+            raise SparamError(f"{path}: line {number} holds a value that is not finite")
+        matrix = numpy.empty((count, count), dtype=complex)
+        for row in range(count):
+            for column in range(count):
+                start = columns[f"S_{row + 1}_{column + 1}"]
+                matrix[row, column] = complex(values[start], values[start + 1])
+        frequencies.append(values[0])
+        matrices.append(matrix)
+
+    if len(frequencies) < 2:
+        raise SparamError(f"{path}: {len(frequencies)} frequency points, too short for a sweep")
+    frequencies = numpy.array(frequencies)
+    matrices = numpy.array(matrices)
+    if numpy.any(frequencies <= 0):
+        raise SparamError(f"{path}: frequencies must be positive")
+
+    # merge sweeps
+    order = numpy.argsort(frequencies, kind="stable")
+    frequencies, matrices = frequencies[order], matrices[order]
+    keep = [0]
+    for index in range(1, len(frequencies)):
+        if frequencies[index] - frequencies[keep[-1]] > EDGE_HZ:
+            keep.append(index)
+        elif numpy.max(numpy.abs(matrices[index] - matrices[keep[-1]])) > DUPLICATE_TOLERANCE:
+            raise SparamError(f"{path}: two sweeps disagree at {frequencies[index] / 1e9:.6g} GHz")
+    frequency = skrf.Frequency.from_f(frequencies[keep], unit="Hz")
+    network = skrf.Network(frequency=frequency, s=matrices[keep], z0=Z0, name=path.stem)
+    if count == len(PORTS):
+        network.port_names = list(PORTS)
+    return network
+
+
+def modes(network):
+    """Mixed-mode four-port of a four-port in PORTS order: d_in, d_out, c_in, c_out."""
+    if network.nports != 4:
+        raise SparamError(f"expected a four-port, got {network.nports} ports")
+
+    # se2gmm pairs adjacent ports, (0, 1) and (2, 3), with the first of each
+    # pair as the positive side, so the inputs and the outputs are put next to
+    # each other first
+    paired = network.copy()
+    paired.renumber([0, 1, 2, 3], [0, 2, 1, 3])
+    paired.se2gmm(p=2)
+    return paired
+
+
+def mixed_mode(network):
+    """Differential (dd) and common-mode (cc) two-ports of a four-port in PORTS order."""
+    paired = modes(network)
+    differential = skrf.Network(frequency=paired.frequency, s=paired.s[:, 0:2, 0:2], z0=paired.z0[:, 0:2], name="dd")
+    common = skrf.Network(frequency=paired.frequency, s=paired.s[:, 2:4, 2:4], z0=paired.z0[:, 2:4], name="cc")
+    return differential, common
+
+
+def _two_port(network):
+    s = network.s if isinstance(network, skrf.Network) else numpy.asarray(network, dtype=complex)
+    if s.ndim == 2:
+        s = s[numpy.newaxis]
+    if s.shape[1:] != (2, 2):
+        raise SparamError(f"expected a two-port, got S of shape {s.shape[1:]}")
+    return s
+
+
+def delta(network):
+    """|det S| of a two-port at each frequency."""
+    s = _two_port(network)
+    return numpy.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+
+
+def rollett_k(network):
+    """Rollett K of a two-port at each frequency; infinite where S12 S21 is zero."""
+    s = _two_port(network)
+    determinant = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    numerator = 1 - numpy.abs(s[:, 0, 0]) ** 2 - numpy.abs(s[:, 1, 1]) ** 2 + numpy.abs(determinant) ** 2
+    loop = 2 * numpy.abs(s[:, 0, 1] * s[:, 1, 0])
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        return numpy.where(loop > 0, numerator / numpy.where(loop > 0, loop, 1), numpy.inf)
+
+
+def _window(frequencies, low, high, step, what):
+    covered = frequencies[0] <= low + EDGE_HZ and frequencies[-1] >= high - EDGE_HZ
+    if not covered:
+        raise SparamError(
+            f"sweep {frequencies[0] / 1e9:.6g} to {frequencies[-1] / 1e9:.6g} GHz does not cover the {what} {low / 1e9:.6g} to {high / 1e9:.6g} GHz"
+        )
+    inside = (frequencies >= low - EDGE_HZ) & (frequencies <= high + EDGE_HZ)
+    points = frequencies[inside]
+    edges = numpy.concatenate(([low], points, [high]))
+    gap = numpy.max(numpy.diff(edges))
+    if gap > step + EDGE_HZ:
+        raise SparamError(f"the {what} {low / 1e9:.6g} to {high / 1e9:.6g} GHz has a gap of {gap / 1e9:.6g} GHz, more than {step / 1e9:.6g} GHz")
+    return inside
+
+
+def _db(magnitude):
+    with numpy.errstate(divide="ignore"):
+        return 20 * numpy.log10(magnitude)
+
+
+def gain_at(network, frequency):
+    """|S21| in dB at one frequency, linear in dB between the two nearest points."""
+    frequencies = network.f
+    magnitude = _db(numpy.abs(_two_port(network)[:, 1, 0]))
+    if frequency < frequencies[0] - EDGE_HZ or frequency > frequencies[-1] + EDGE_HZ:
+        raise SparamError(f"{frequency / 1e9:.6g} GHz is outside the sweep {frequencies[0] / 1e9:.6g} to {frequencies[-1] / 1e9:.6g} GHz")
+    nearest = int(numpy.argmin(numpy.abs(frequencies - frequency)))
+    if abs(frequencies[nearest] - frequency) <= EDGE_HZ:
+        return float(magnitude[nearest])
+    return float(numpy.interp(frequency, frequencies, magnitude))
+
+
+def figures(network):
+    """The sp bench's figures of a four-port in PORTS order."""
+    differential, common = mixed_mode(network)
+    frequencies = network.f
+
+    band = _window(frequencies, *BAND_HZ, BAND_STEP_HZ, "band")
+    span = _window(frequencies, *RANGE_HZ, RANGE_STEP_HZ, "range")
+
+    s11 = _db(numpy.abs(differential.s[:, 0, 0]))
+    return {
+        "gain_db": gain_at(differential, CENTRE_HZ),
+        "s11_db": float(numpy.max(s11[band])),
+        "k_min": float(numpy.min(rollett_k(differential)[span])),
+        "delta_max": float(numpy.max(delta(differential)[span])),
+        "k_cm_min": float(numpy.min(rollett_k(common)[span])),
+    }

@@ -1,0 +1,108 @@
+import math
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+from conftest import CASES, ROOT
+from kusrfcells.rf import tuning
+from test_sparams import from_modes, grid, write_wrdata
+
+F0 = 28e9
+OMEGA = 2 * math.pi * F0
+
+
+def s_from_y(y, z0=100.0):
+    identity = numpy.eye(2)
+    return numpy.linalg.solve((identity + z0 * y).T, (identity - z0 * y).T).T
+
+
+def unilateral(g_in=0.02, c_in=60e-15, gm=0.25, g_out=0.004, c_out=20e-15):
+    """Differential Y matrix of a unilateral stage, input G + jwC, output G + jwC."""
+    return numpy.array([[g_in + 1j * OMEGA * c_in, 0], [gm, g_out + 1j * OMEGA * c_out]])
+
+
+def test_unilateral_stage_against_closed_form():
+    y = unilateral()
+    tuned = tuning.tune(s_from_y(y), F0)
+    # a grounded inductor on each side: 2 L_side across the pair cancels c_out
+    assert 2 * tuned.ltank_side == pytest.approx(1 / (OMEGA ** 2 * 20e-15), rel=1e-9)
+    # conjugate input, tank-cancelled output into 100 ohm: G_T = gm^2 G_L / (g_in (g_out + G_L)^2)
+    expected = 0.25 ** 2 * 0.01 / (0.02 * (0.004 + 0.01) ** 2)
+    assert tuned.gain_db == pytest.approx(10 * math.log10(expected), abs=1e-9)
+    # a side sees half the differential input impedance
+    assert tuned.zin_side == pytest.approx(1 / (0.02 + 1j * OMEGA * 60e-15) / 2, rel=1e-9)
+
+
+def test_l_section_matches_fifty_ohm():
+    tuned = tuning.tune(s_from_y(unilateral()), F0)
+    load = tuned.zin_side + 1j * OMEGA * tuned.lmatch_side
+    seen = 1 / (1 / load + 1j * OMEGA * tuned.cmatch_side)
+    assert seen == pytest.approx(50.0 + 0j, abs=1e-6)
+
+
+def test_series_block_is_taken_out_of_the_inductor():
+    plain = tuning.tune(s_from_y(unilateral()), F0)
+    blocked = tuning.tune(s_from_y(unilateral()), F0, series_block=0.3e-12)
+    extra = (blocked.lmatch_side - plain.lmatch_side) * OMEGA
+    assert extra == pytest.approx(1 / (OMEGA * 0.3e-12), rel=1e-9)
+
+
+def test_feedback_moves_the_tank():
+    y = unilateral()
+    y[0, 1] = -1j * OMEGA * 5e-15
+    tuned = tuning.tune(s_from_y(y), F0)
+    plain = tuning.tune(s_from_y(unilateral()), F0)
+    assert tuned.ltank_side != pytest.approx(plain.ltank_side, rel=1e-3)
+
+
+@pytest.mark.parametrize("change,message", [
+    ({"g_in": 0.01, "c_in": 0.0}, "input resistance 50 ohm a side is not below the 50 ohm source"),
+    ({"c_out": -20e-15}, "output susceptance is inductive"),
+    ({"g_in": -0.01}, "input conductance is not positive"),
+])
+def test_matches_that_do_not_exist_fail(change, message):
+    with pytest.raises(tuning.TuningError, match=message):
+        tuning.tune(s_from_y(unilateral(**change)), F0)
+
+
+def test_garbled_input_fails():
+    with pytest.raises(tuning.TuningError, match="finite 2x2"):
+        tuning.tune(numpy.full((2, 2), numpy.nan), F0)
+    with pytest.raises(tuning.TuningError, match="finite 2x2"):
+        tuning.tune(numpy.zeros((3, 3)), F0)
+    with pytest.raises(tuning.TuningError, match="frequency must be positive"):
+        tuning.tune(s_from_y(unilateral()), 0.0)
+
+
+def test_input_resistance_just_inside_the_source():
+    tuned = tuning.tune(s_from_y(unilateral(g_in=0.0101, c_in=0.0)), F0)
+    assert tuned.zin_side.real == pytest.approx(49.5, abs=0.01)
+
+
+def run_tuned(path):
+    return subprocess.run([sys.executable, "-m", "kusrfcells.rf.measure", "sp_tuned", "--file", str(path)],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def test_command_prints_the_tuned_gain(tmp_path):
+    frequencies = grid()
+    omega = 2 * math.pi * frequencies
+    differential = numpy.empty((len(frequencies), 2, 2), dtype=complex)
+    for index, w in enumerate(omega):
+        y = numpy.array([[0.02 + 1j * w * 60e-15, 0], [0.25, 0.004 + 1j * w * 20e-15]])
+        differential[index] = s_from_y(y)
+    common = numpy.zeros_like(differential)
+    path = write_wrdata(tmp_path / "sp.txt", from_modes(frequencies, differential, common))
+    result = run_tuned(path)
+    assert result.returncode == 0, result.stderr
+    gain = float(result.stdout.split("gain_tuned_db = ")[1].split()[0])
+    expected = 10 * math.log10(0.25 ** 2 * 0.01 / (0.02 * 0.014 ** 2))
+    assert gain == pytest.approx(expected, abs=1e-4)
+
+
+def test_command_refuses_a_resistive_output():
+    result = run_tuned(CASES / "pads_sp.txt")
+    assert result.returncode == 1
+    assert "output susceptance is inductive" in result.stderr
