@@ -43,10 +43,11 @@ Findings
        node from its dissipation, within a fixed count. The bench uses at most
        40 points a period and 8 drive levels, and the cost of one run is
        measured before any budget is set.
-     - Partly. The first cost figure, 35 ms of CPU a period on the extracted
-       ``cascode_main`` (``doc/reports/flow_times.rst``), is measured. The
-       settling test comes with "S-parameter and power benches with their
-       measurement code, on the cascode".
+     - The power bench presets every HBT's thermal node and settles each
+       level within three passes (``doc/benches.rst``).
+       ``tests/test_power.py::test_thermal_drift_is_not_settled`` holds the
+       rule against a drift of 136 periods, and the bench's cost on the
+       extracted cascode is in ``doc/reports/flow_times.rst``.
    * - R2
      - signoff runs a fault's row over all its conditions, so the two named
        faults add 66 power runs to the 33 clean ones. 99 runs at 45 s take
@@ -105,9 +106,9 @@ Findings
      - The sp bench runs again with the auxiliary biased at its mean current
        at Psat, as the project's own rows. The power bench prints its largest
        line away from the harmonics, which S1 makes a limit.
-     - Not covered yet. "S-parameter and power benches with their measurement
-       code, on the cascode" and "The Doherty stage at schematic level, with
-       the two named faults".
+     - Partly. The power bench prints ``spur_dbc`` on the cascode. The sp
+       run with the auxiliary biased on comes with "The Doherty stage at
+       schematic level, with the two named faults".
    * - R7
      - With a four-section hybrid and coils of Q = 10 the combiner loses
        2.4 dB at back-off (1.5 dB at Q = 20) and the hybrid another 2.4 dB.
@@ -140,10 +141,10 @@ Findings
      - degrades the accuracy of Psat and PAE
      - The power bench prints the peak and DC current of every emitter, and
        the cascode study keeps the peak within the model's range.
-     - Not covered yet. The current figures come with "S-parameter and power
-       benches with their measurement code, on the cascode", and the sizing
-       to them with "Cascode design study: main and auxiliary sizing, bias,
-       stability and the PAE budget".
+     - Partly. The power bench prints each emitter's peak and DC current
+       (``emitter_peak_ma``, 4.0 mA on the extracted cascode at ss_hot). The
+       sizing to them comes with "Cascode design study: main and auxiliary
+       sizing, bias, stability and the PAE budget".
    * - R10
      - A driver stabilised with 30 ohm or more of series base resistance a
        side misses the 6 dB noise figure row.
@@ -207,10 +208,12 @@ Findings
        pass a level. A bracketing search starts from a committed drive plan
        and extends, bounded by count, when Psat is not bracketed. The budget
        is reallocated from the measured cost.
-     - Partly. One transient of the extracted ``cascode_main`` costs 35 ms
-       of CPU a period, 70 % of the budget (``doc/reports/flow_times.rst``).
-       "S-parameter and power benches with their measurement code, on the
-       cascode" measures the power bench itself on the schematic.
+     - Partly. The bench runs each level as its own transients with thermal
+       presets rather than one staircase transient, because the presets can
+       only be set at the start of a transient. One run on the extracted
+       ``cascode_main`` costs 24.3 s of CPU, inside the 30 s budget
+       (``doc/reports/flow_times.rst``). The cost on ``doherty_pa`` is not
+       measured yet.
    * - R15
      - ``make extracted`` fails as planned, because ``signoff extract``
        refuses a cut cell whose schematic still holds an inductor2, which

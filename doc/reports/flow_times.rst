@@ -60,6 +60,53 @@ a sanity figure: 12.14 dBm on the schematic and 10.16 dBm on the extracted
 netlist, at 0 dBm available with an unmatched input. The schematic figure
 agreed with a numpy FFT of the same waveform. It is not a Psat or gain result.
 
+Cost of the benches on the cascode
+----------------------------------
+
+The power bench (``doc/benches.rst``) and the sp deck were run on
+``cascode_main`` at commit 9341558. The power bench's CPU
+time is its own ``bench_cpu_s``, the sum of ngspice's total analysis time
+over its transients. The sp figure is ngspice's total analysis time of
+``benches/cascode_sp.sp``, 161 frequency points and one operating point. The
+extracted netlist is signoff's, from ``signoff run signoff/cascode.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner
+     - transients
+     - CPU s
+     - budget s
+   * - power bench, schematic
+     - tt
+     - 10
+     - 17.1
+     - 30
+   * - power bench, extracted
+     - ss_hot
+     - 11
+     - 24.3
+     - 30
+   * - sp deck, schematic
+     - tt
+     - 1
+     - 0.064
+     - 10
+   * - sp deck, extracted
+     - tt
+     - 1
+     - 0.087
+     - 10
+
+Both fit the budget on the cascode, the power bench with 19 % to spare on the
+extracted cell. The power bench settles a level in two or three transients of
+40 to 80 periods, so a run spends about 700 periods. On the extracted cell at
+tt and ff_cold the run does not finish, because the unstabilised cascode does
+not settle under drive (``signoff/pending``). The whole ``doherty_pa`` block
+holds about twice the HBTs and the passive models, so its cost per period has
+to be measured on its own netlist before its 99 runs are budgeted.
+
 Build and sign-off steps
 ------------------------
 
