@@ -40,6 +40,10 @@ class Hbt:
     path: str = ""
 
     @property
+    def key(self):
+        return f"{self.path}.{self.name}" if self.path else self.name
+
+    @property
     def tau(self):
         # rth * cth of the kit's npn13G2 model card: 3.26e3 (4/Nx)^0.9 ohm x 1.6e-12 (Nx/4)^0.95 F
         return 3.26e3 * 1.6e-12 * (self.nx / 4.0) ** 0.05
@@ -139,15 +143,11 @@ class Bench:
             return self.ports[net]
         return f"{hbt.path}.{net}"
 
-    @staticmethod
-    def _full(hbt):
-        return f"{hbt.path}.{hbt.name}" if hbt.path else hbt.name
-
     def thermal(self, hbt):
-        return f"{self._full(hbt)}.t"
+        return f"{hbt.key}.t"
 
     def probe(self, hbt):
-        return f"@q.{self._full(hbt)}.qnpn13g2[ie]"
+        return f"@q.{hbt.key}.qnpn13g2[ie]"
 
     def vectors(self):
         names = [f"v({node})" for node in self.plan["load"]]
@@ -175,7 +175,7 @@ class Bench:
         ]
         # no presets: the operating point finds each device's own DC temperature
         for hbt in self.hbts if presets is not None else []:
-            lines.append(f".ic v({self.thermal(hbt)})={presets[hbt.name]:.6g}")
+            lines.append(f".ic v({self.thermal(hbt)})={presets[hbt.key]:.6g}")
         vectors = " ".join(self.vectors())
         lines += [
             ".control",
@@ -269,8 +269,8 @@ class Bench:
                 trace = waves[f"v({self.thermal(hbt)})"]
                 start = power.dc(time, trace, self.f0, width, early_end)
                 stop = power.dc(time, trace, self.f0, width, late_end)
-                targets[hbt.name] = power.thermal_target(start, stop, late_end - early_end, hbt.tau)
-                present[hbt.name] = stop
+                targets[hbt.key] = power.thermal_target(start, stop, late_end - early_end, hbt.tau)
+                present[hbt.key] = stop
             electrical = power.settled(early, late)
             thermal = power.thermal_converged(targets, present)
             moves = power.settle_moves(early, late)
@@ -330,9 +330,9 @@ class Bench:
         for hbt in self.hbts:
             collector = _node_wave(waves, self.node(hbt, hbt.collector), time)
             emitter_voltage = _node_wave(waves, self.node(hbt, hbt.emitter), time)
-            vce[hbt.name] = float(numpy.max((collector - emitter_voltage)[inside]))
+            vce[hbt.key] = float(numpy.max((collector - emitter_voltage)[inside]))
             current = waves[self.probe(hbt)] / hbt.nx
-            emitter[hbt.name] = (float(numpy.max(numpy.abs(current[inside]))),
+            emitter[hbt.key] = (float(numpy.max(numpy.abs(current[inside]))),
                                  abs(power.dc(time, current, self.f0, width, end)))
         pin = 10 ** (pin_dbm / 10.0) * 1e-3
         return {
@@ -413,10 +413,10 @@ def report(levels, hbts, cpu, runs, tuned, out=sys.stdout):
     last = levels[-1]
     print(f"HBT peak V_CE at the largest drive, against BVceo {BVCEO} V and BVcbo {BVCBO} V", file=out)
     for hbt in hbts:
-        peak, dc = last["emitter"][hbt.name]
-        print(f"  {hbt.name:12s} Nx {hbt.nx:2d}  V_CE peak {last['vce'][hbt.name]:6.3f} V  "
+        peak, dc = last["emitter"][hbt.key]
+        print(f"  {hbt.key:16s} Nx {hbt.nx:2d}  V_CE peak {last['vce'][hbt.key]:6.3f} V  "
               f"emitter peak {peak * 1e3:6.3f} mA  DC {dc * 1e3:6.3f} mA", file=out)
-    vce_name, vce_peak = power.peak_abs({hbt.name: max(level["vce"][hbt.name] for level in levels) for hbt in hbts})
+    vce_name, vce_peak = power.peak_abs({hbt.key: max(level["vce"][hbt.key] for level in levels) for hbt in hbts})
     print(f"psat_dbm = {psat:.4f}", file=out)
     print(f"pae_peak_pct = {max(level['pae_pct'] for level in levels):.4f}", file=out)
     print(f"pae_bo6_pct = {power.backoff_pae([(level['pout_dbm'], level['pae_pct']) for level in levels]):.4f}",
