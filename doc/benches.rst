@@ -62,6 +62,12 @@ once to the schematic left the extracted cell at 7.8 dB with abs S11 of
 not change under lossless embedding, so the K figures come from the bare
 ports.
 
+The tuned gain was compared once with a second simulation,
+``doc/runs/tuned_gain_check.sp``: the schematic at tt with the tuning's own
+elements (1275 pH tank, 147.8 fF and 904.0 pH match with the 0.3 pF block) in
+an ngspice ``.sp`` gave abs S21dd of 20.48 dB and abs S11dd of -25.1 dB at
+28 GHz, against the 20.49 dB that the tuning computed.
+
 Power bench
 -----------
 

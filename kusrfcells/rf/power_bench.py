@@ -193,22 +193,8 @@ class Bench:
 
     def ngspice(self, tag, text):
         folder = self.folder / tag
-        folder.mkdir(parents=True, exist_ok=True)
-        spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-        if not spiceinit.is_file():
-            raise BenchError(f"missing {spiceinit}")
-        shutil.copy(spiceinit, folder / ".spiceinit")
-        (folder / "run.sp").write_text(text)
-        environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                env=environment)
-        (folder / "run.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
-            raise BenchError(f"ngspice failed in {folder} (see run.log)")
-        match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", result.stdout)
-        if not match:
-            raise BenchError(f"{folder}: no analysis time in the ngspice output")
-        self.cpu += float(match.group(1))
+        _, cpu = ngspice_run(folder, text)
+        self.cpu += cpu
         self.runs += 1
         return folder
 
@@ -368,6 +354,27 @@ class Bench:
             if len(levels) >= self.plan["max_levels"]:
                 raise BenchError(f"Psat not bracketed: {compression:.2f} dB of compression after {len(levels)} levels")
             levels.append(levels[-1] + self.plan["step_db"])
+
+
+def ngspice_run(folder, text):
+    """Run one deck in its own folder with the kit's .spiceinit; the log and the CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise BenchError(f"missing {spiceinit}")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "run.sp").write_text(text)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise BenchError(f"ngspice failed in {folder} (see run.log)")
+    match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", result.stdout)
+    if not match:
+        raise BenchError(f"{folder}: no analysis time in the ngspice output")
+    return log, float(match.group(1))
 
 
 def _node_wave(waves, node, time):
