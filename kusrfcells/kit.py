@@ -79,6 +79,14 @@ class KitDevice:
             raise tech.KitError(f"{self.name}: nothing on {layer_name}")
         return min(box.y1 for box in boxes), max(box.y2 for box in boxes)
 
+    def plates(self):
+        """Bottom (Metal5) and top (TopMetal1) plate of a MIM capacitor."""
+        bottom = self._boxes("Metal5.drawing")
+        top = self._boxes("TopMetal1.drawing")
+        if len(bottom) != 1 or len(top) != 1:
+            raise tech.KitError(f"{self.name}: expected one plate on Metal5 and one on TopMetal1")
+        return bottom[0], top[0]
+
     def fingers(self):
         """Centre x of every emitter window, left to right."""
         return sorted(box.cx for box in self._boxes("EmWind.drawing"))
@@ -114,3 +122,6 @@ class Kit:
 
     def rppd(self, width, length):
         return self.device("rppd", w=f"{width:g}u", l=f"{length:g}u", b="0")
+
+    def cmim(self, width, length):
+        return self.device("cmim", w=f"{width:g}u", l=f"{length:g}u")
