@@ -50,15 +50,29 @@ def test_emitter_net():
         HbtArray(emitter="GND")
 
 
-def test_schematic_has_one_ballast_per_emitter():
+def test_schematic_has_one_ballast_and_one_base_resistor_per_emitter():
     devices = HbtArray(quads_per_row=3, rows=2).schematic().devices
     npn = [device for device in devices if device.model == "npn13G2"]
-    ballast = [device for device in devices if device.model == "rppd"]
-    assert len(npn) == len(ballast) == 24
+    ballast = [device for device in devices if device.model == "rppd" and device.name.startswith("R") and device.nodes[1] == "E"]
+    series = [device for device in devices if device.model == "rppd" and device.nodes[0] in ("BA", "BB")]
+    assert len(npn) == len(ballast) == len(series) == 24
     assert sum(device.nodes[0] == "CA" for device in npn) == 12
     emitters = {device.nodes[2] for device in npn}
     assert emitters == {device.nodes[0] for device in ballast}
     assert len(emitters) == 24
+    bases = {device.nodes[1] for device in npn}
+    assert bases == {device.nodes[1] for device in series} and len(bases) == 24
+    assert sum(device.nodes[0] == "BA" for device in series) == 12
+
+
+def test_base_resistor_limits():
+    HbtArray(base_w=2.2)
+    with pytest.raises(ValueError, match="base_w must be at least 2.2 um"):
+        HbtArray(base_w=2.195)
+    with pytest.raises(ValueError, match="base_l must be at least 0.5 um"):
+        HbtArray(base_l=0.495)
+    with pytest.raises(ValueError, match="base_w must be at most 5.88 um"):
+        HbtArray(base_w=5.885)
 
 
 def test_cascode_sizes():

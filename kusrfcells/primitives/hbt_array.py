@@ -1,9 +1,10 @@
-"""Differential HBT pair in common-centroid cross-quads with rppd emitter ballast.
+"""Differential HBT pair in common-centroid cross-quads with rppd emitter ballast
+and an rppd series resistor in each base.
 
-Rows come in pairs around a ballast strip. The lower row of a pair is mirrored,
-so both rows turn their bases and emitter trunks towards the strip, and the
-collector tracks sit on the outer sides. Every device keeps its own PCell
-substrate ring, contacted and tied to VSS on Metal1.
+Rows come in pairs around a resistor strip. The lower row of a pair is
+mirrored, so both rows turn their bases and emitter trunks towards the strip,
+and the collector tracks sit on the outer sides. Every device keeps its own
+PCell substrate ring, contacted and tied to VSS on Metal1.
 """
 
 import math
@@ -21,6 +22,9 @@ RPPD_MIN_L = 0.5
 # rppd SalBlock and EXTBlock overhang on each side of the body width
 SALBLOCK_OVERHANG = 0.2
 
+# narrowest base resistor whose heads hold the jog and a pad clear of the emitter trunk
+BASE_W_MIN = 2.2
+
 PORTS = ["CA", "CB", "BA", "BB", "E", "VSS"]
 
 
@@ -31,6 +35,8 @@ class HbtArray:
     rows: int = 1
     ballast_w: float = 4.0
     ballast_l: float = 0.5
+    base_w: float = 4.0
+    base_l: float = 0.655
     pitch: float = 6.7
     emitter: str = "E"
 
@@ -42,7 +48,8 @@ class HbtArray:
             value = getattr(self, key)
             if not isinstance(value, int) or isinstance(value, bool) or value < 1:
                 raise ValueError(f"{key} must be a whole number of at least 1, got {value!r}")
-        for key, least in (("ballast_w", RPPD_MIN_W), ("ballast_l", RPPD_MIN_L)):
+        for key, least in (("ballast_w", RPPD_MIN_W), ("ballast_l", RPPD_MIN_L),
+                           ("base_w", RPPD_MIN_W), ("base_l", RPPD_MIN_L)):
             value = getattr(self, key)
             if not isinstance(value, (int, float)) or value < least:
                 raise ValueError(f"{key} must be at least {least} um (rppd PCell minimum), got {value!r}")
@@ -54,8 +61,12 @@ class HbtArray:
         if self.pitch < least_pitch:
             raise ValueError(f"pitch must be at least {least_pitch} um (ring width plus Act.b), got {self.pitch!r}")
         widest = self.widest_ballast()
-        if self.ballast_w > widest:
-            raise ValueError(f"ballast_w must be at most {widest} um at pitch {self.pitch} um, got {self.ballast_w!r}")
+        for key in ("ballast_w", "base_w"):
+            if getattr(self, key) > widest:
+                raise ValueError(f"{key} must be at most {widest} um at pitch {self.pitch} um, got {getattr(self, key)!r}")
+        # the base pads sit on the resistor heads beside the emitter trunk
+        if self.base_w < BASE_W_MIN:
+            raise ValueError(f"base_w must be at least {BASE_W_MIN} um to hold the base pads, got {self.base_w!r}")
         if self.emitter not in ("E", "VSS"):
             raise ValueError(f"emitter must be 'E' or 'VSS', got {self.emitter!r}")
 
@@ -82,8 +93,10 @@ class HbtArray:
                 index = counts[side]
                 counts[side] += 1
                 inner = f"EM{side}{index}"
-                devices.append(npn13g2(f"Q{side}{index}", "C" + side, "B" + side, inner, "VSS"))
+                base = f"BI{side}{index}"
+                devices.append(npn13g2(f"Q{side}{index}", "C" + side, base, inner, "VSS"))
                 devices.append(rppd(f"R{side}{index}", inner, emitter, "VSS", self.ballast_w, self.ballast_l))
+                devices.append(rppd(f"RB{side}{index}", "B" + side, base, "VSS", self.base_w, self.base_l))
         return Schematic(self.name, self.ports, devices)
 
     def draw(self, canvas, kit):

@@ -7,6 +7,8 @@ from ..draw import Box
 from .hbt_array import RING_WIDTH
 
 TRUNK_HALF = 0.25
+BASE_TRACK_HALF = 0.2
+BASE_TRACK_STEP = 0.65
 STRAP_WIDTH = 1.0
 STRAP_SPACE = 0.4
 RAIL_HEIGHT = 1.0
@@ -50,7 +52,8 @@ def contacted_ring(canvas, outer, inner):
 
 def draw_array(spec, canvas, kit):
     npn = kit.npn13g2(1)
-    resistor = kit.rppd(spec.ballast_w, spec.ballast_l)
+    ballast = kit.rppd(spec.ballast_w, spec.ballast_l)
+    series = kit.rppd(spec.base_w, spec.base_l)
 
     outer, inner = npn.ring()
     if abs(outer.width - RING_WIDTH) > 1e-6:
@@ -59,15 +62,20 @@ def draw_array(spec, canvas, kit):
     _, collector = npn.pin("C")
     emitter = npn.metal("Metal2.drawing", npn.pin("E")[1])
     low, high = npn.bbox.y1, npn.bbox.y2
-    head_low, head_high = resistor.heads()
-    rbox = resistor.bbox
-    poly_low, poly_high = resistor.extent("GatPoly.drawing")
+    ballast_heads = ballast.heads()
+    series_heads = series.heads()
+    ballast_poly = ballast.extent("GatPoly.drawing")
+    series_poly = series.extent("GatPoly.drawing")
 
-    # one pair of rows around the ballast strip; the lower row is mirrored, so its top is -low
+    # the strip of one pair of rows, bottom up: base resistor, ballast, emitter bus, ballast,
+    # base resistor; offsets from the mirrored lower row, whose top is -low
     gap = tech.rule("EXTB.c") + 0.09
-    resistor_bottom = -low + gap - rbox.y1
-    resistor_top = resistor_bottom + poly_high + tech.rule("Gat.b") + 0.12 - poly_low
-    upper_row = resistor_top + rbox.y2 + gap - low
+    space = tech.rule("Gat.b") + 0.12
+    series_bottom = -low + gap - series.bbox.y1
+    ballast_bottom = series_bottom + series_poly[1] + space - ballast_poly[0]
+    ballast_top = ballast_bottom + ballast_poly[1] + space - ballast_poly[0]
+    series_top = ballast_top + ballast_poly[1] + space - series_poly[0]
+    upper_row = series_top + series.bbox.y2 + gap - low
     pair_pitch = upper_row + 2 * high
 
     columns = 2 * spec.quads_per_row
@@ -127,68 +135,102 @@ def draw_array(spec, canvas, kit):
         canvas.rect("Metal1", Box(frames[index][0].box(outer).x1, below,
                                   frames[index][-1].box(outer).x2, above))
 
-    # collector and base tracks on Metal3
-    def tracks(frame):
-        base_a = frame.band(base.y1 - 0.69, base.y1 - 0.29)
-        base_b = frame.band(base.y1 - 1.34, base.y1 - 0.94)
-        collector_a = frame.band(collector.y2 + 0.35, collector.y2 + 0.85)
-        collector_b = frame.band(collector.y2 + 1.15, collector.y2 + 1.65)
-        return {"BA": base_a, "BB": base_b, "CA": collector_a, "CB": collector_b}
-
     reach = {
         "CA": (straps["CA"].x1, last_x + 1.0),
-        "BA": (straps["BA"].x1, last_x + 1.0),
+        "BA": (straps["BA"].x1, last_x + spec.base_w / 2 + 0.3),
         "CB": (first_x - 1.0, straps["CB"].x2),
         "BB": (first_x - 1.0, straps["BB"].x2),
     }
+
+    def track(name, y1, y2):
+        x1, x2 = reach[name]
+        box = canvas.rect("Metal3", Box(x1, y1, x2, y2))
+        canvas.via("Metal3", "Metal4", Box(straps[name].x1, box.y1, straps[name].x2, box.y2))
+        return box
+
+    # collector tracks on Metal3 inside each row's rings
+    def collector_tracks(frame):
+        return {"CA": frame.band(collector.y2 + 0.35, collector.y2 + 0.85),
+                "CB": frame.band(collector.y2 + 1.15, collector.y2 + 1.65)}
+
     for row_frames in frames:
-        for name, (y1, y2) in tracks(row_frames[0]).items():
-            x1, x2 = reach[name]
-            track = canvas.rect("Metal3", Box(x1, y1, x2, y2))
-            canvas.via("Metal3", "Metal4", Box(straps[name].x1, track.y1, straps[name].x2, track.y2))
+        for name, (y1, y2) in collector_tracks(row_frames[0]).items():
+            track(name, y1, y2)
 
-    # per-device base jog, collector block and emitter trunk
     jog_right = -TRUNK_HALF - (tech.rule("Mn.e") + 0.02)
-    for row_frames, row in zip(frames, pattern):
-        for frame, side in zip(row_frames, row):
-            own = tracks(frame)
-            base_pad = frame.box(Box(base.x1, base.y1, jog_right, base.y2))
-            canvas.via("Metal1", "Metal2", base_pad)
-            y1, y2 = own["B" + side]
-            jog = Box(base_pad.x1, min(base_pad.y1, y1), base_pad.x2, max(base_pad.y2, y2))
-            canvas.rect("Metal2", jog)
-            canvas.via("Metal2", "Metal3", Box(jog.x1, y1, jog.x2, y2))
-
-            y1, y2 = own["C" + side]
-            bar = frame.box(collector)
-            canvas.via("Metal1", "Metal2", bar)
-            block = Box(bar.x1, min(bar.y1, y1), bar.x2, max(bar.y2, y2))
-            canvas.rect("Metal2", block)
-            canvas.via("Metal2", "Metal3", Box(block.x1, y1, block.x2, y2))
-
-    # ballast strip: one resistor per device, inner heads joined by the emitter bus
+    pad_left = TRUNK_HALF + tech.rule("Mn.e") + 0.02
     for pair in range(spec.rows):
         lower_frames, upper_frames = frames[2 * pair], frames[2 * pair + 1]
         base_y = lower_frames[0].y
-        bottom_y = base_y + resistor_bottom
-        top_y = base_y + resistor_top
-        for lower, upper in zip(lower_frames, upper_frames):
-            x = lower.x - spec.ballast_w / 2
-            canvas.place(resistor.cell, x, bottom_y)
-            canvas.place(resistor.cell, x, top_y)
-            for frame, head in ((lower, head_low.moved(x, bottom_y)), (upper, head_high.moved(x, top_y))):
+
+        # base tracks on Metal3 across the base resistors' inner heads: A on the head, B beside it over the body
+        inner_heads = {
+            "lower": series_heads[1].moved(0, base_y + series_bottom),
+            "upper": series_heads[0].moved(0, base_y + series_top),
+        }
+        base_tracks = {}
+        for where, head in inner_heads.items():
+            offset = -BASE_TRACK_STEP if where == "lower" else BASE_TRACK_STEP
+            base_tracks[where] = {
+                "A": track("BA", head.cy - BASE_TRACK_HALF, head.cy + BASE_TRACK_HALF),
+                "B": track("BB", head.cy + offset - BASE_TRACK_HALF, head.cy + offset + BASE_TRACK_HALF),
+            }
+
+        for column, (lower, upper) in enumerate(zip(lower_frames, upper_frames)):
+            x_ballast = lower.x - spec.ballast_w / 2
+            x_series = lower.x - spec.base_w / 2
+            canvas.place(series.cell, x_series, base_y + series_bottom)
+            canvas.place(ballast.cell, x_ballast, base_y + ballast_bottom)
+            canvas.place(ballast.cell, x_ballast, base_y + ballast_top)
+            canvas.place(series.cell, x_series, base_y + series_top)
+            ends = {
+                "lower": (lower, pattern[2 * pair][column], series_heads[0].moved(x_series, base_y + series_bottom),
+                          series_heads[1].moved(x_series, base_y + series_bottom),
+                          ballast_heads[0].moved(x_ballast, base_y + ballast_bottom)),
+                "upper": (upper, pattern[2 * pair + 1][column], series_heads[1].moved(x_series, base_y + series_top),
+                          series_heads[0].moved(x_series, base_y + series_top),
+                          ballast_heads[1].moved(x_ballast, base_y + ballast_top)),
+            }
+            for where, (frame, side, outer_head, inner_head, ballast_head) in ends.items():
+
+                # base bar to the base resistor's outer head
+                base_pad = frame.box(Box(base.x1, base.y1, jog_right, base.y2))
+                canvas.via("Metal1", "Metal2", base_pad)
+                jog = Box(base_pad.x1, min(base_pad.y1, outer_head.y1), base_pad.x2, max(base_pad.y2, outer_head.y2))
+                canvas.rect("Metal2", jog)
+                canvas.via("Metal1", "Metal2", Box(jog.x1, outer_head.y1, jog.x2, outer_head.y2))
+
+                # inner head to this side's base track
+                own = base_tracks[where][side]
+                pad = Box(frame.x + pad_left, min(inner_head.y1, own.y1), inner_head.x2 - 0.05,
+                          max(inner_head.y2, own.y2))
+                canvas.rect("Metal2", pad)
+                canvas.via("Metal1", "Metal2", Box(pad.x1, inner_head.y1, pad.x2, inner_head.y2))
+                canvas.via("Metal2", "Metal3", Box(pad.x1, own.y1, pad.x2, own.y2))
+
+                # emitter trunk over the base resistor to the ballast
                 reach_box = frame.box(emitter)
                 trunk_x1, trunk_x2 = frame.x - TRUNK_HALF, frame.x + TRUNK_HALF
                 if frame.mirror:
-                    trunk = Box(trunk_x1, reach_box.y2 - 0.1, trunk_x2, head.y2)
+                    trunk = Box(trunk_x1, reach_box.y2 - 0.1, trunk_x2, ballast_head.y2)
                 else:
-                    trunk = Box(trunk_x1, head.y1, trunk_x2, reach_box.y1 + 0.1)
+                    trunk = Box(trunk_x1, ballast_head.y1, trunk_x2, reach_box.y1 + 0.1)
                 canvas.rect("Metal2", trunk)
-                canvas.via("Metal1", "Metal2", Box(trunk_x1, head.y1, trunk_x2, head.y2))
-        bus_low = bottom_y + head_high.y1
-        bus_high = top_y + head_low.y2
-        heads_x1 = first_x - spec.ballast_w / 2 + head_low.x1
-        heads_x2 = last_x - spec.ballast_w / 2 + head_low.x2
+                canvas.via("Metal1", "Metal2", Box(trunk_x1, ballast_head.y1, trunk_x2, ballast_head.y2))
+
+                # collector block up to this side's collector track
+                y1, y2 = collector_tracks(frame)["C" + side]
+                bar = frame.box(collector)
+                canvas.via("Metal1", "Metal2", bar)
+                block = Box(bar.x1, min(bar.y1, y1), bar.x2, max(bar.y2, y2))
+                canvas.rect("Metal2", block)
+                canvas.via("Metal2", "Metal3", Box(block.x1, y1, block.x2, y2))
+
+        # emitter bus between the two ballasts of every column
+        bus_low = base_y + ballast_bottom + ballast_heads[1].y1
+        bus_high = base_y + ballast_top + ballast_heads[0].y2
+        heads_x1 = first_x - spec.ballast_w / 2 + ballast_heads[0].x1
+        heads_x2 = last_x - spec.ballast_w / 2 + ballast_heads[0].x2
         if spec.emitter == "VSS":
             bus = Box(left_column.x1, bus_low, right_column.x2, bus_high)
         else:
