@@ -137,5 +137,12 @@ class Canvas:
         for index in range(first, last):
             self.via(METALS[index], METALS[index + 1], box)
 
+    def top_stack(self, box):
+        """Metal5 pad, TopVia1 cuts and a TopMetal1 pad that encloses them by TV1.d."""
+        self.rect("Metal5", box)
+        self.cuts("TopVia1", box, 0.42, 0.42, 0.105, 0.105)
+        grow = max(0.35, (1.64 - box.width) / 2), max(0.35, (1.64 - box.height) / 2)
+        return self.rect("TopMetal1", box.grown(*grow))
+
     def contacts(self, box):
         return self.cuts("Cont", box, CONT_SIZE, CONT_SPACE, 0.0, 0.0)

@@ -2,11 +2,205 @@ Cascode design study
 ====================
 
 The cascode cells ``cascode_main`` and ``cascode_aux`` are the common-emitter
-quads of ``hbt_array`` under a row of common-base devices. This study records
-the figures that size and bias them. Every figure names the run that made it.
-The study is not finished: the sizing, the bias networks, the stabilisation,
-the halved main and the PAE budget are still open, and ``signoff/pending``
-lists the rows they hold.
+quads of ``hbt_array`` under a row of common-base devices, with a
+stabilisation network drawn in the cell. This study records the figures that
+size, bias and stabilise them. Every figure names the run that made it. The
+bias networks are studied here at schematic level but are not in the cell yet,
+the PAE budget waits for the Doherty stage's passives, and ``signoff/pending``
+lists the rows that are still unmet.
+
+Cell
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - devices
+     - size
+   * - common-emitter quads
+     - 10 npn13G2 (Nx = 1) a side, each with a 50 ohm rppd ballast (w = 4 um, l = 0.5 um) and a 60 ohm rppd in its base (w = 4 um, l = 0.655 um)
+     - 5 quads in one row pair
+   * - common-base row
+     - 2 npn13G2 Nx = 5 a side, bases on ``VCB``
+     -
+   * - common-base bypass
+     - 2 cap_cmim from ``VCB`` to ``VSS`` over the quads
+     - 27.3 x 23.4 um each, 0.96 pF
+   * - neutralisation
+     - cap_cmim from ``CE_P`` to ``IN_N`` and from ``CE_N`` to ``IN_P``
+     - 3.25 x 3.25 um, 16.4 fF
+   * - output RC
+     - rppd from each output to a cap_cmim to ``VSS``
+     - 500 ohm (w = 6 um, l = 11.27 um) and 0.5 pF (18.25 um square)
+
+Stabilisation
+-------------
+
+The bare cell is almost lossless at both ports (abs S11dd 0.99 and abs S22dd
+0.997 at 6 GHz), so its tiny reverse transmission is enough to take Rollett K
+below zero: -0.86 on the schematic and about -1.0 extracted, lowest near
+7 GHz, and the power bench did not settle under drive on the extracted cell.
+The network above was found on the schematic in a helper study of bypass
+sizes, series and shunt RCs at input and output, RCs across the common-base
+device and cross-coupled capacitors at the three corners. The output RC adds
+loss at the lowest cost in gain, the neutralisation cuts S12dd from about -51
+to -74 dB at 30 GHz, and the base resistors hold the common mode at high
+current, where the common-emitter Cbc plus the cross-coupled capacitors are
+its feedback. A bypass of one to two pF at the common-base bases is needed
+(without it K stays near -0.7), while a much larger one lowers common-mode K
+at high current.
+
+In the first layout the collector and base straps of each side ran 0.4 um
+apart and coupled 3.3 fF, and the common-base collector stack sat 0.25 um
+from the emitter plate and coupled 7.7 fF from ``OUT`` to ``CE``. The
+extracted common-mode K was then 0.48 at 80 GHz at ff_cold. A VSS shield
+between the straps and a Metal1 lift of the collector bar brought the two
+couplings to 0.4 and 3.4 fF.
+
+.. list-table:: ``signoff sim signoff/cascode.toml sp``, extracted cell, bench quiescent point
+   :header-rows: 1
+
+   * - corner
+     - gain_tuned_db
+     - k_min
+     - delta_max
+     - k_cm_min
+   * - tt
+     - 17.48
+     - 10.25
+     - 0.879
+     - 2.18
+   * - ss_hot
+     - 14.23
+     - 12.26
+     - 0.865
+     - 2.60
+   * - ff_cold
+     - 21.09
+     - 8.83
+     - 0.889
+     - 1.74
+
+On the schematic the helper study also swept the bias from 1 uA to 2.8 mA an
+emitter, which covers the auxiliary's class-C quiescent point and its mean
+current at Psat. The worst K there was 1.24 (common mode, ff_cold, 2.8 mA).
+That sweep has not been repeated on the extracted cell, so the auxiliary-on
+rows stay on the pending list with the Doherty stage.
+
+Power into R_L
+--------------
+
+.. list-table:: power bench, extracted cell, at the commit of this study
+   :header-rows: 1
+
+   * - corner
+     - psat_dbm
+     - pae_peak_pct
+     - pae_bo6_pct
+   * - tt
+     - 12.85
+     - 22.8
+     - 12.1
+   * - ss_hot
+     - 12.50
+     - 20.9
+     - 12.4
+   * - ff_cold
+     - 13.65
+     - 23.8
+     - 14.8
+
+The stabilisation costs about 1.9 dB of Psat against the bare cell (14.77 dBm
+on the schematic at tt with the bias below): the output RC takes about 10 % of
+the output current and the base resistors lower the drive. At ff_cold the
+bench needs 36 periods before its first window, because the extracted input
+is near 3 ohm a side and the ideal match around it rings for about 6 periods.
+
+Bias
+----
+
+A schematic study of the bias networks, with the bare cell in the power bench,
+gave the following. Its runs are not in the repository, and its networks are
+not drawn in the cell yet.
+
+The common-base bases draw far less than the plan's 1.6 mA source and 1.0 mA
+sink: at most 0.23 mA sourced at ss_hot and 0.007 mA sunk at ff_cold for this
+cell, and 0.61 mA and 0.065 mA for 20 emitters a side. Psat moves about 1 dB
+for 100 mV of V_B2 near 1.7 V, and a divider at a fixed ratio of VCC loses
+1.3 dB at ss_hot through its lower VCC alone. Plain rppd dividers of 250 and
+100 ohm Thevenin cost 1.7 and 1.4 dB of Psat at ss_hot and 4 to 14 mW. The
+chosen network takes V_B2 one V_BE below VCC: two diode-connected npn13G2
+(Nx = 10) from VCC into a 6.9 kohm rppd sink, with 2 x 1.36 pF of MIM on
+``VCB``. It gives V_B2 of 1.77, 1.70 and 1.82 V (tt, ss_hot, ff_cold), droops
+20 mV at full drive at ss_hot, draws 0.66 to 1.07 mW, and sinks up to its
+0.25 mA of idle current. V_B2 must stay below about 1.9 V at ff_cold, where
+the common-emitter V_CE peak would pass BVceo.
+
+The common-emitter bases are fed by a reference emitter with the cell's
+ballast, a beta-helper follower (Nx = 2, with a diode-connected Nx = 2 in its
+collector to keep its V_CE near 0.85 V) and a 50 ohm, 1.36 pF filter into the
+2 nH feeds. It holds 0.281 to 0.286 mA an emitter over the corners and costs
+0.02 dB of Psat and 0.3 to 0.5 points of PAE against a stiff reference. A plain
+mirror from VDD_BIAS fails at ss_hot, where the 0.57 mA of base current at
+Psat exceeds the 0.3 mA reference. The reference collector sits at 1.54 to
+1.74 V, above VDD_BIAS, so how the PA's IREF port delivers the reference is
+still to be designed.
+
+Sizing and the halved main
+--------------------------
+
+With the bias above on the bare cell (schematic, power bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - emitters a side
+     - Psat dBm (tt / ss_hot / ff_cold)
+     - peak PAE %
+     - PAE at 6 dB back-off %
+     - peak / DC mA an emitter at Psat, tt
+   * - 5
+     - 9.15 / 7.80 / 10.20
+     - 13.7 (tt)
+     -
+     - 4.55 / 2.27
+   * - 8
+     - 12.98 / 11.46 / 14.15
+     - 22.7 / 19.2 / 25.4
+     - 13.5 / 11.1 / 16.8
+     - 4.36 / 2.12
+   * - 10
+     - 14.77 / 13.63 / 16.01
+     - 28.2 / 24.4 / 32.1
+     - 16.2 / 14.9 / 20.2
+     - 4.28 / 2.04
+   * - 12
+     - 16.06 / 14.96 / 17.29
+     - 32.9 / 29.0 / 36.6
+     - 19.1 / 17.7 / 22.9
+     - 4.20 / 1.96
+   * - 14
+     - 16.94 / 15.90 / 18.11
+     - 36.1 / 32.4 / 39.2
+     - 21.2 / 19.8 / 25.0
+     - 4.11 / 1.89
+
+The peak current of an emitter at Psat stays near 4.2 mA at tt for every
+count, above the model's fitted 3 mA (finding R9), because it is set by the
+common-emitter device's headroom under V_B2, not by the count: it is 3.2 mA
+at V_B2 = 1.5 V and 5.1 mA at 2.0 V. Holding 3 mA would need V_B2 near
+1.45 V and cost more than 2 dB of Psat. Every emitter's DC current stays
+below ICMAX (3.5 mA) at ff_cold, at most 2.44 mA for 8 a side.
+
+The halved main (5 a side) is current-limited: its fundamental current is
+0.52 of the full cell's into either 50 or 100 ohm a side. In a lossless
+Doherty the load voltage is Z_T1 times the main's current, so the PA's Psat
+with this main is estimated at 12.1, 10.7 and 13.1 dBm at tt, ss_hot and
+ff_cold, below the 14 dBm row at every corner. This is an estimate from the
+cell, not a simulation of the Doherty stage, which does not exist yet. With
+5 emitters a side the bench's tuning also needed 4 nH feeds, because with
+2 nH the input resistance (96 ohm a side) was above the source.
 
 Emitter current spread
 ----------------------

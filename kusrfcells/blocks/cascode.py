@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from ..devices import Schematic, npn13g2
+from ..devices import Schematic, cmim, npn13g2, rppd
 from ..primitives.hbt_array import HbtArray
 
 PORTS = ["IN_P", "IN_N", "OUT_P", "OUT_N", "VCB", "VSS"]
@@ -16,6 +16,15 @@ class CascodeMain:
     ballast_l: float = 0.5
     base_nx: int = 5
     base_devices_per_side: int = 2
+    base_w: float = 4.0
+    base_l: float = 0.655
+    # stabilisation: common-base bypass, cross-coupled neutralisation, output RC
+    bypass_w: float = 27.3
+    bypass_l: float = 23.4
+    neutral_size: float = 3.25
+    output_r_w: float = 6.0
+    output_r_l: float = 11.27
+    output_c_size: float = 18.25
 
     def __post_init__(self):
         if not isinstance(self.emitters_per_side, int) or self.emitters_per_side < 2 or self.emitters_per_side % 2:
@@ -25,7 +34,8 @@ class CascodeMain:
         if not isinstance(self.base_devices_per_side, int) or self.base_devices_per_side < 1:
             raise ValueError(f"base_devices_per_side must be a whole number of at least 1, got {self.base_devices_per_side!r}")
         self.array = HbtArray(name=self.name + "_ce", quads_per_row=self.emitters_per_side // 2, rows=1,
-                              ballast_w=self.ballast_w, ballast_l=self.ballast_l, emitter="VSS")
+                              ballast_w=self.ballast_w, ballast_l=self.ballast_l,
+                              base_w=self.base_w, base_l=self.base_l, emitter="VSS")
 
     ports = PORTS
 
@@ -37,6 +47,13 @@ class CascodeMain:
         for side, collector, emitter in (("P", "OUT_P", "CE_P"), ("N", "OUT_N", "CE_N")):
             for index in range(self.base_devices_per_side):
                 devices.append(npn13g2(f"QCB{side}{index}", collector, "VCB", emitter, "VSS", nx=self.base_nx))
+        for name in ("CBYPL", "CBYPR"):
+            devices.append(cmim(name, "VCB", "VSS", self.bypass_w, self.bypass_l))
+        devices.append(cmim("CNEUP", "CE_P", "IN_N", self.neutral_size, self.neutral_size))
+        devices.append(cmim("CNEUN", "CE_N", "IN_P", self.neutral_size, self.neutral_size))
+        for side in ("P", "N"):
+            devices.append(rppd(f"ROUT{side}", "OUT_" + side, "ORC_" + side, "VSS", self.output_r_w, self.output_r_l))
+            devices.append(cmim(f"COUT{side}", "ORC_" + side, "VSS", self.output_c_size, self.output_c_size))
         return Schematic(self.name, self.ports, devices)
 
     def draw(self, canvas, kit):

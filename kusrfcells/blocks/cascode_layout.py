@@ -6,6 +6,10 @@ from ..primitives.hbt_array_layout import contacted_ring
 
 PAD_HALF = 0.5
 BAR_HALF = 0.55
+MIM_MARGIN = 0.6
+COLLECTOR_LIFT_CLEAR = 0.3
+COLLECTOR_LANDING = 0.7
+NEUTRAL_GAP = 10.0
 
 
 def draw_cascode(spec, canvas, kit):
@@ -66,19 +70,26 @@ def draw_cascode(spec, canvas, kit):
         canvas.rect("Metal4", Box(strap.x1, strap.y2 - 0.1, strap.x2, y + BAR_HALF))
         canvas.via("Metal4", "Metal5", Box(strap.x1, y - BAR_HALF, strap.x2, y + BAR_HALF))
 
-    # collectors to the outputs on Metal4
+    # collectors to the outputs on Metal4; the bar is raised on Metal1 first, because
+    # a stack right on it sat 0.25 um from the emitter plate and coupled 7.7 fF from OUT to CE
     outputs = {}
     for side, group in (("P", placed[:half]), ("N", placed[half:])):
         for x in group:
             bar = collector.moved(x, y)
-            canvas.via("Metal1", "Metal2", bar)
-            canvas.rect("Metal2", bar)
-            canvas.via("Metal2", "Metal3", bar)
-            canvas.rect("Metal3", bar)
-            canvas.via("Metal3", "Metal4", bar)
+            lift = Box(bar.x1, bar.y1, bar.x2, y + inner.y2 - COLLECTOR_LIFT_CLEAR)
+            landing = Box(bar.x1, lift.y2 - COLLECTOR_LANDING, bar.x2, lift.y2)
+            canvas.rect("Metal1", lift)
+            canvas.stack("Metal1", "Metal4", landing)
         left = collector.moved(group[0], y)
         right = collector.moved(group[-1], y)
-        outputs["OUT_" + side] = canvas.rect("Metal4", Box(left.x1, left.y1, right.x2, left.y2 + 1.2))
+        outputs["OUT_" + side] = canvas.rect("Metal4", Box(left.x1, landing.y1, right.x2, landing.y2))
+
+    draw_bypass(spec, canvas, kit, array, bars, centre)
+    draw_neutralisation(spec, canvas, kit, array, centre)
+    top = y + outer.y2
+    for side, group in (("P", placed[:half]), ("N", placed[half:])):
+        top = max(top, draw_output_rc(spec, canvas, kit, side, outputs["OUT_" + side], centre,
+                                      y + outer.y2, y + inner.y2, y + outer.y2 + 0.2))
 
     ports = {
         "IN_P": array["ports"]["BA"],
@@ -88,6 +99,140 @@ def draw_cascode(spec, canvas, kit):
         "VCB": ("Metal3", vcb),
         "VSS": array["ports"]["VSS"],
     }
-    top = y + outer.y2 + 0.2
-    outline = Box(array["outline"].x1, array["outline"].y1, array["outline"].x2, max(top, array["outline"].y2))
+    outline = Box(array["outline"].x1, array["outline"].y1, array["outline"].x2, top + 0.2)
     return {"ports": ports, "outline": outline}
+
+
+def place_mim(canvas, kit, width, length, x1, y1):
+    """A cap_cmim whose MIM layer starts at (x1, y1); returns its plates (Metal5, TopMetal1) and MIM box."""
+    cap = kit.cmim(width, length)
+    bottom, top = cap.plates()
+    # the PCell's MIM starts at its origin
+    canvas.place(cap.cell, x1, y1)
+    return bottom.moved(x1, y1), top.moved(x1, y1), Box(x1, y1, x1 + width, y1 + length)
+
+
+def draw_bypass(spec, canvas, kit, array, bars, centre):
+    """Two MIMs over the common-emitter quads, Metal5 plate on VSS, TopMetal1 plate on VCB."""
+    rail = array["rail_low"]
+    x_left = array["device_x"][0] + array["ring"].x1 - 0.2 + MIM_MARGIN
+    y_low = rail.y1 + MIM_MARGIN
+    vcb_pad_low = bars[0].y1 - 0.55
+    if y_low + spec.bypass_l + MIM_MARGIN > vcb_pad_low - 0.3:
+        raise ValueError(f"bypass_l {spec.bypass_l} um does not fit under the common-base bases")
+    if x_left + spec.bypass_w + MIM_MARGIN > centre - NEUTRAL_GAP / 2:
+        raise ValueError(f"bypass_w {spec.bypass_w} um leaves no room for the neutralisation capacitors")
+    tops = []
+    plates = []
+    for x in (x_left, 2 * centre - x_left - spec.bypass_w):
+        bottom, top, mim = place_mim(canvas, kit, spec.bypass_w, spec.bypass_l, x, y_low)
+        tops.append(mim)
+        plates.append(top)
+
+        # Metal5 plate down to the bottom rail
+        for step in range(int((bottom.width - 2.0) // 6.0) + 1):
+            x1 = bottom.x1 + 0.5 + step * 6.0
+            canvas.stack("Metal1", "Metal5", Box(x1, rail.y1 + 0.1, x1 + 2.0, rail.y2 - 0.1))
+
+    # VCB line up to TopMetal1, with a strap over both top plates
+    # the TopMetal1 strap keeps MIM.e above the plates, and joins each plate over its whole width
+    pads = []
+    for bar in bars:
+        line = Box(bar.cx - 1.0, vcb_pad_low, bar.cx + 1.0, vcb_pad_low + 0.7)
+        canvas.rect("Metal4", line)
+        canvas.via("Metal3", "Metal4", line)
+        pad = Box(line.x1, line.y1 + 0.05, line.x2, line.y2 + 0.25)
+        canvas.via("Metal4", "Metal5", Box(pad.x1, pad.y1, line.x2, line.y2))
+        pads.append(canvas.top_stack(pad))
+    strap_low = max(mim.y2 for mim in tops) + MIM_MARGIN + 0.02
+    if min(pad.y1 for pad in pads) < strap_low:
+        raise ValueError("the VCB pads sit too close to the bypass MIMs")
+    canvas.rect("TopMetal1", Box(pads[0].x1, strap_low, pads[-1].x2, strap_low + 1.64))
+    for top_plate in plates:
+        canvas.rect("TopMetal1", Box(top_plate.x1, top_plate.y2 - 1.0, top_plate.x2, strap_low + 0.1))
+
+
+def draw_neutralisation(spec, canvas, kit, array, centre):
+    """Cross-coupled MIMs between the middle of the quads' tracks: CE_P to IN_N and CE_N to IN_P.
+
+    Each capacitor's Metal5 plate is on the input, which hangs on the base track
+    beside it; the TopMetal1 plate reaches the collector track of the same half
+    of the pair through a Metal5 pad.
+    """
+    tracks = array["tracks"]
+    size = spec.neutral_size
+    half = size / 2
+    lower_base = min(tracks["BA"], key=lambda box: box.y1)
+    lower_collector = min(tracks["CB"], key=lambda box: box.y1)
+    upper_base = max(tracks["BB"], key=lambda box: box.y1)
+    upper_collector = max(tracks["CA"], key=lambda box: box.y1)
+    column = Box(centre - 0.5, 0, centre + 0.5, 1)
+
+    # CE_N to IN_P below the strip, IN_P plate on top
+    pad = Box(centre - 0.4, lower_collector.y2 + 0.05, centre + 0.4, lower_collector.y2 + 0.85)
+    bottom, top, mim = place_mim(canvas, kit, size, size, centre - half, pad.y2 + 0.3 + MIM_MARGIN)
+    if bottom.y2 + 0.3 > lower_base.y1:
+        raise ValueError("neutralisation capacitor does not fit between the lower tracks")
+    riser = canvas.rect("Metal4", Box(column.x1, lower_collector.y1, column.x2, pad.y2))
+    canvas.via("Metal3", "Metal4", Box(riser.x1, lower_collector.y1, riser.x2, lower_collector.y2))
+    canvas.via("Metal4", "Metal5", pad)
+    canvas.top_stack(pad)
+    canvas.rect("TopMetal1", Box(centre - 0.82, pad.y1 - 0.35, centre + 0.82, top.y1 + 1.0))
+    drop = canvas.rect("Metal4", Box(column.x1, mim.y2 + 0.1, column.x2, lower_base.y2))
+    canvas.via("Metal3", "Metal4", Box(drop.x1, lower_base.y1, drop.x2, lower_base.y2))
+    canvas.via("Metal4", "Metal5", Box(drop.x1, mim.y2 + 0.1, drop.x2, bottom.y2))
+
+    # CE_P to IN_N above the strip, IN_N plate at the bottom
+    pad = Box(centre - 0.4, upper_collector.y1 - 0.85, centre + 0.4, upper_collector.y1 - 0.05)
+    bottom, top, mim = place_mim(canvas, kit, size, size, centre - half, pad.y1 - 0.3 - MIM_MARGIN - size)
+    if bottom.y1 - 0.3 < upper_base.y2:
+        raise ValueError("neutralisation capacitor does not fit between the upper tracks")
+    riser = canvas.rect("Metal4", Box(column.x1, pad.y1, column.x2, upper_collector.y2))
+    canvas.via("Metal3", "Metal4", Box(riser.x1, upper_collector.y1, riser.x2, upper_collector.y2))
+    canvas.via("Metal4", "Metal5", pad)
+    canvas.top_stack(pad)
+    canvas.rect("TopMetal1", Box(centre - 0.82, top.y2 - 1.0, centre + 0.82, pad.y2 + 0.35))
+    drop = canvas.rect("Metal4", Box(column.x1, upper_base.y1, column.x2, mim.y1 - 0.1))
+    canvas.via("Metal3", "Metal4", Box(drop.x1, upper_base.y1, drop.x2, upper_base.y2))
+    canvas.via("Metal4", "Metal5", Box(drop.x1, bottom.y1, drop.x2, mim.y1 - 0.1))
+
+
+def draw_output_rc(spec, canvas, kit, side, output, centre, ring_top, ring_inner_top, psd_top):
+    """500 ohm and 0.5 pF from one output to VSS, above that side's common-base devices."""
+    resistor = kit.rppd(spec.output_r_w, spec.output_r_l)
+    low_head, high_head = resistor.heads()
+    y = psd_top + tech.rule("EXTB.c") + 0.09 - resistor.bbox.y1
+    cap_x1 = centre + 0.2 + MIM_MARGIN if side == "N" else centre - 0.2 - MIM_MARGIN - spec.output_c_size
+    bottom, top, mim = place_mim(canvas, kit, spec.output_c_size, spec.output_c_size, cap_x1, psd_top + 0.3 + MIM_MARGIN)
+    if side == "P":
+        x = bottom.x1 - 1.0 - spec.output_r_w - 0.2
+    else:
+        x = bottom.x2 + 1.0 + 0.2
+    canvas.place(resistor.cell, x, y)
+    low = low_head.moved(x, y)
+    high = high_head.moved(x, y)
+
+    # output bar up to the resistor's lower head
+    riser = Box(max(low.x1 + 0.3, output.x1), output.y1, min(low.x2 - 0.3, output.x2), low.y2)
+    if riser.width < 1.0:
+        raise ValueError(f"output resistor of side {side} does not sit over its output bar")
+    canvas.rect("Metal4", riser)
+    canvas.stack("Metal1", "Metal4", Box(riser.x1, low.y1, riser.x2, low.y2))
+
+    # upper head to the top plate
+    pad = Box(high.x1 + 0.3, high.y1, high.x2 - 0.3, high.y2)
+    canvas.stack("Metal1", "Metal4", pad)
+    land = Box(pad.x1, pad.y1, pad.x2, pad.y1 + 0.8)
+    canvas.rect("Metal4", land)
+    canvas.via("Metal4", "Metal5", land)
+    strap = canvas.top_stack(land)
+    reach = top.x1 + 2.0 if side == "P" else top.x2 - 2.0
+    canvas.rect("TopMetal1", Box(min(strap.x1, reach), strap.y1, max(strap.x2, reach), strap.y2))
+
+    # Metal5 plate down to the common-base rings
+    tab = Box(bottom.x1 + 1.0, ring_inner_top + 0.05, bottom.x2 - 1.0, bottom.y1 + 0.1)
+    canvas.rect("Metal5", tab)
+    for step in range(int((tab.width - 2.0) // 4.0) + 1):
+        x1 = tab.x1 + step * 4.0
+        canvas.stack("Metal1", "Metal5", Box(x1, ring_inner_top + 0.05, x1 + 2.0, ring_top - 0.05))
+    return max(mim.y2 + MIM_MARGIN, high.y2 + 0.6, strap.y2)

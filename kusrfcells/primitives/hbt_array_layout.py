@@ -11,6 +11,7 @@ BASE_TRACK_HALF = 0.2
 BASE_TRACK_STEP = 0.65
 STRAP_WIDTH = 1.0
 STRAP_SPACE = 0.4
+SHIELD_WIDTH = 0.6
 RAIL_HEIGHT = 1.0
 COLUMN_WIDTH = 0.6
 EDGE = 0.2
@@ -93,31 +94,40 @@ def draw_array(spec, canvas, kit):
     bottom = bottom_ring - RAIL_HEIGHT
     top = top_ring + RAIL_HEIGHT
 
-    # side straps: collectors innermost, then bases, then the emitter bus
+    # side straps: collectors innermost, a VSS shield, then bases, then the emitter bus;
+    # without the shield the collector and base straps coupled 3.3 fF on each side
     left_column = Box(first_x + outer.x1 - COLUMN_WIDTH, bottom, first_x + outer.x1, top)
     right_column = Box(last_x + outer.x2, bottom, last_x + outer.x2 + COLUMN_WIDTH, top)
-    left_names = ["CA", "BA"] + (["E"] if spec.emitter == "E" else [])
-    right_names = ["CB", "BB"]
+    left_names = ["CA", "shield", "BA"] + (["E"] if spec.emitter == "E" else [])
+    right_names = ["CB", "shield", "BB"]
     straps = {}
+    shields = []
     edge = left_column.x2
     for name in left_names:
         x2 = edge if name == "CA" else edge - STRAP_SPACE
-        straps[name] = Box(x2 - STRAP_WIDTH, bottom, x2, top)
-        edge = straps[name].x1
+        width = SHIELD_WIDTH if name == "shield" else STRAP_WIDTH
+        box = Box(x2 - width, bottom, x2, top)
+        (shields.append(box) if name == "shield" else straps.__setitem__(name, box))
+        edge = box.x1
     left_edge = edge - EDGE
     edge = right_column.x1
     for name in right_names:
         x1 = edge if name == "CB" else edge + STRAP_SPACE
-        straps[name] = Box(x1, bottom, x1 + STRAP_WIDTH, top)
-        edge = straps[name].x2
+        width = SHIELD_WIDTH if name == "shield" else STRAP_WIDTH
+        box = Box(x1, bottom, x1 + width, top)
+        (shields.append(box) if name == "shield" else straps.__setitem__(name, box))
+        edge = box.x2
     right_edge = max(edge + EDGE, right_column.x2 + EDGE)
     rail_low = Box(left_edge, bottom, right_edge, bottom_ring)
     rail_high = Box(left_edge, top_ring, right_edge, top)
 
-    for strap in straps.values():
+    for strap in list(straps.values()) + shields:
         canvas.rect("Metal4", strap)
     for box in (rail_low, rail_high, left_column, right_column):
         canvas.rect("Metal1", box)
+    for shield in shields:
+        for rail in (rail_low, rail_high):
+            canvas.stack("Metal1", "Metal4", Box(shield.x1, rail.y1 + 0.1, shield.x2, rail.y2 - 0.1))
 
     # devices, their rings and the bridges between rings
     for index, (row_frames, row) in enumerate(zip(frames, pattern)):
@@ -142,10 +152,13 @@ def draw_array(spec, canvas, kit):
         "BB": (first_x - 1.0, straps["BB"].x2),
     }
 
+    drawn_tracks = {name: [] for name in reach}
+
     def track(name, y1, y2):
         x1, x2 = reach[name]
         box = canvas.rect("Metal3", Box(x1, y1, x2, y2))
         canvas.via("Metal3", "Metal4", Box(straps[name].x1, box.y1, straps[name].x2, box.y2))
+        drawn_tracks[name].append(box)
         return box
 
     # collector tracks on Metal3 inside each row's rings
@@ -251,5 +264,5 @@ def draw_array(spec, canvas, kit):
     ports = {name: ("Metal4", strap) for name, strap in straps.items()}
     ports["VSS"] = ("Metal1", rail_low)
     outline = Box(left_edge, rail_low.y1, right_edge, rail_high.y2)
-    return {"ports": ports, "outline": outline, "rail_high": rail_high, "straps": straps,
-            "device_x": (first_x, last_x), "ring": outer}
+    return {"ports": ports, "outline": outline, "rail_high": rail_high, "rail_low": rail_low, "straps": straps,
+            "device_x": (first_x, last_x), "ring": outer, "tracks": drawn_tracks, "pitch": spec.pitch}
