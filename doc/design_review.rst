@@ -70,9 +70,10 @@ Findings
        is simulated at three corners, and where it still reaches 14 dBm the
        fault stays as a listed miss, because the design is not weakened to
        catch it.
-     - Not covered yet. "Cascode design study: main and auxiliary sizing,
-       bias, stability and the PAE budget" runs the halved copy at three
-       corners. The fault entry comes with "The Doherty stage at schematic
+     - Partly. A schematic run of the halved main (5 emitters a side) gave
+       9.15, 7.80 and 10.20 dBm into R_L, a Doherty Psat estimated at 12.1,
+       10.7 and 13.1 dBm, below the row (``doc/studies/cascode.rst``). The
+       fault entry and its run come with "The Doherty stage at schematic
        level, with the two named faults".
    * - R4
      - The common-base bases need V_CE1 + V_BE2, about 1.29, 1.26 and 1.33 V
@@ -83,9 +84,11 @@ Findings
      - The common-base bases are fed from VCC through a stiff rppd divider (or
        a stack that sinks current) with MIM bypass at each base, sized to sink
        the reversed base current at the largest drive at ff_cold.
-     - Not covered yet. The bias check at three corners and the largest drive
-       comes with "Cascode design study: main and auxiliary sizing, bias,
-       stability and the PAE budget".
+     - Partly. The bias study found far smaller common-base currents than
+       this finding assumed (0.23 mA sourced at ss_hot, 0.007 mA sunk at
+       ff_cold for 10 emitters a side), and chose a V_BE stack from VCC with
+       an rppd sink over a divider, which cost 1.3 to 1.7 dB at ss_hot
+       (``doc/studies/cascode.rst``). The network is not in the cell yet.
    * - R5
      - The kit moves MIM capacitance by 10 % and the HBT's cje by +17 %,
        which shifts the input match by about -4.7 % at ss_hot and +5.4 % at
@@ -161,9 +164,9 @@ Findings
      - V_B2 starts at about 1.7 V from VCC = 2.5 V (divider ratio about
        0.68). The divider sources 1.6 mA at ss_hot and sinks 1.0 mA of
        avalanche current at ff_cold at full drive.
-     - Not covered yet. The bias check at three corners and the largest drive
-       comes with "Cascode design study: main and auxiliary sizing, bias,
-       stability and the PAE budget".
+     - Partly. Psat moves about 1 dB for 100 mV of V_B2 near 1.7 V in the
+       bias study; the chosen stack gives 1.70 to 1.82 V over the corners
+       (``doc/studies/cascode.rst``). The network is not in the cell yet.
    * - R12
      - The class-C auxiliary's input is 0.9 - j35.7 ohm at the quiescent
        point, so an unterminated quarter-wave section gives V_aux/V_junction

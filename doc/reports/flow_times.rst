@@ -100,7 +100,18 @@ extracted netlist is signoff's, from ``signoff run signoff/cascode.toml``.
      - 10
 
 Both fit the budget on the cascode, the power bench with 19 % to spare on the
-extracted cell. The power bench settles a level in two or three transients of
+extracted cell. This was the bare cell, before its stabilisation.
+
+With the stabilisation network in the cell (commit 9e78b3d), the extracted
+netlist holds four more MIMs and two more resistors, the input match rings
+longer, and the bench waits 36 periods before its first window. In
+``signoff run signoff/cascode.toml`` at that commit, run with its three
+corners in parallel on the 8-core machine, the power bench took 69.5, 88.5
+and 84.5 s of CPU at tt, ss_hot and ff_cold, in 9 transients each. One run
+alone at ff_cold took 75.3 s. That is 2.3 to 2.9 times the 30 s budget, and
+the Doherty stage will cost more: the bench needs fewer passes (a better
+first thermal preset for each level) or shorter windows before the PA's 99
+runs can fit. The power bench settles a level in two or three transients of
 40 to 80 periods, so a run spends about 700 periods. On the extracted cell at
 tt and ff_cold the run does not finish, because the unstabilised cascode does
 not settle under drive (``signoff/pending``). The whole ``doherty_pa`` block

@@ -58,7 +58,7 @@ extracted common-mode K was then 0.48 at 80 GHz at ff_cold. A VSS shield
 between the straps and a Metal1 lift of the collector bar brought the two
 couplings to 0.4 and 3.4 fF.
 
-.. list-table:: ``signoff sim signoff/cascode.toml sp``, extracted cell, bench quiescent point
+.. list-table:: ``signoff sim signoff/cascode.toml sp`` at commit 9e78b3d, extracted cell, bench quiescent point
    :header-rows: 1
 
    * - corner
@@ -91,7 +91,7 @@ rows stay on the pending list with the Doherty stage.
 Power into R_L
 --------------
 
-.. list-table:: power bench, extracted cell, at the commit of this study
+.. list-table:: ``signoff run signoff/cascode.toml`` at commit 9e78b3d, extracted cell
    :header-rows: 1
 
    * - corner
@@ -120,9 +120,9 @@ is near 3 ohm a side and the ideal match around it rings for about 6 periods.
 Bias
 ----
 
-A schematic study of the bias networks, with the bare cell in the power bench,
-gave the following. Its runs are not in the repository, and its networks are
-not drawn in the cell yet.
+A schematic study of the bias networks, with the bare cell (commit 6b5b7fb)
+in the power bench, gave the following. Its decks are not kept in the
+repository, and its networks are not drawn in the cell yet.
 
 The common-base bases draw far less than the plan's 1.6 mA source and 1.0 mA
 sink: at most 0.23 mA sourced at ss_hot and 0.007 mA sunk at ff_cold for this
@@ -150,7 +150,8 @@ still to be designed.
 Sizing and the halved main
 --------------------------
 
-With the bias above on the bare cell (schematic, power bench):
+With the bias above on the bare cell (the same study, schematic, power
+bench):
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +227,8 @@ emitter from its side's mean. ``signoff run signoff/cascode.toml`` at commit
 b60ed34 gave 8.3 to 25.4 % over its 30 mismatch samples at
 tt on the extracted cell. The worst of 600 emitters is expected near 3.2
 sigma, 21 %, so the simulation and the hand figure agree within the scatter
-of one draw. The row's limit of 10 % cannot be held at this ballast: it needs
+of one draw. With the 60 ohm base resistors added, the same run at commit 9e78b3d gave
+9.0 to 26.5 %. The row's limit of 10 % cannot be held at this ballast: it needs
 sigma_I / I of about 3 %, which the formula gives only with about 270 ohm of
 ballast, and that costs most of the stage's gain. The row stays unmet in
 ``signoff/pending`` until the sizing below settles the ballast.
