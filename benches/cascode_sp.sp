@@ -2,6 +2,9 @@ cascode_main small-signal S-parameters, 50 ohm a side at the cell's pins
 
 XDUT in_p in_n out_p out_n vcb 0 cascode_main
 
+* reference current, about one emitter's quiescent current
+.param iref_ce = 0.3m
+
 * ports
 VP1 port1 0 dc 0 ac 1 portnum 1 z0 50
 VP2 port2 0 dc 0 ac 1 portnum 2 z0 50
@@ -13,7 +16,7 @@ CB3 port3 in_n 1
 CB4 port4 out_n 1
 
 * bias: a reference emitter with the cell's ballast, fed 0.3 mA, through 2 nH feeds
-IREF 0 ref 0.3m
+IREF 0 ref {iref_ce}
 XQREF ref ref eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XRREF eref 0 0 rppd w=4u l=0.5u m=1 b=0
 LBP ref in_p 2n

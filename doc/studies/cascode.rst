@@ -85,8 +85,14 @@ couplings to 0.4 and 3.4 fF.
 On the schematic the helper study also swept the bias from 1 uA to 2.8 mA an
 emitter, which covers the auxiliary's class-C quiescent point and its mean
 current at Psat. The worst K there was 1.24 (common mode, ff_cold, 2.8 mA).
-That sweep has not been repeated on the extracted cell, so the auxiliary-on
-rows stay on the pending list with the Doherty stage.
+The extracted cell does not hold that margin. With the bench reference raised
+(``benches/cascode_sp.sp`` with ``iref_ce`` at 1, 2 and 2.8 mA, run on
+signoff's extracted netlist at commit 9e78b3d), differential K stays at 2.5
+or more, but common-mode K falls to 0.93, 0.71 and 0.72 at tt, 0.58 and 0.56
+at ff_cold for 2 and 2.8 mA, and 0.89 at ss_hot for 2 mA. The rows
+``k_cm_min`` at the quiescent point and ``k_min_hot`` and ``k_cm_min_hot`` at
+2 mA an emitter hold this in ``signoff/cascode.toml``, and the last one is
+unmet.
 
 Power into R_L
 --------------
