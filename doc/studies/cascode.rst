@@ -94,6 +94,18 @@ at ff_cold for 2 and 2.8 mA, and 0.89 at ss_hot for 2 mA. The rows
 2 mA an emitter hold this in ``signoff/cascode.toml``, and the last one is
 unmet.
 
+The schematic with one parasitic of the extraction added at a time (ff_cold,
+2 mA an emitter, the sp deck of commit 9e78b3d) shows which one costs the
+margin. The 3.4 fF from each ``CE`` to its ``OUT`` alone takes common-mode K
+from 1.14 to 0.47. The other large ones leave it within 0.04: 20 fF from each
+``CE`` to ``VSS``, 10 fF to ``VCB``, 24 fF between the inputs, 20 fF between
+the two ``CE`` nodes, the 1.3 and 0.5 fF cross-couplings, and the input,
+output and ``VCB`` capacitance to ``VSS``. Most of the remaining 3.4 fF lies
+between the common-base devices' emitter and collector metal, much of it
+inside the PCell. A common-mode loss that leaves the differential mode alone
+(a resistor in the common path of the base feeds, or the centre-tapped VCC
+feed of the Doherty combiner) is the next thing to try.
+
 Power into R_L
 --------------
 
