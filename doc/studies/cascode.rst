@@ -100,9 +100,9 @@ margin. The 3.4 fF from each ``CE`` to its ``OUT`` alone takes common-mode K
 from 1.14 to 0.47. The other large ones leave it within 0.04: 20 fF from each
 ``CE`` to ``VSS``, 10 fF to ``VCB``, 24 fF between the inputs, 20 fF between
 the two ``CE`` nodes, the 1.3 and 0.5 fF cross-couplings, and the input,
-output and ``VCB`` capacitance to ``VSS``. Most of the remaining 3.4 fF lies
-between the common-base devices' emitter and collector metal, much of it
-inside the PCell. A common-mode loss that leaves the differential mode alone
+output and ``VCB`` capacitance to ``VSS``. The remaining 3.4 fF lies between the
+common-base devices' emitter and collector metal; which shapes carry it has
+not been traced. A common-mode loss that leaves the differential mode alone
 (a resistor in the common path of the base feeds, or the centre-tapped VCC
 feed of the Doherty combiner) is the next thing to try.
 
