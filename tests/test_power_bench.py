@@ -80,3 +80,14 @@ def test_plan_needs_every_key(tmp_path):
     path.write_text(json.dumps(plan))
     with pytest.raises(BenchError, match="no 'max_passes'"):
         Bench(path, CASES / "power_netlist.spice", CASES / "power_netlist.spice", tmp_path)
+
+
+def test_command_needs_the_signoff_environment(monkeypatch, capsys):
+    from kusrfcells.rf import dc_bench, power_bench
+
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(variable, raising=False)
+    assert power_bench.main([str(ROOT / "benches" / "plans" / "cascode_main.json")]) == 2
+    assert "SIGNOFF_HEADER unset" in capsys.readouterr().err
+    assert dc_bench.main(["cascode_main", "benches/cascode_sp.sp", "--header", "h", "--netlist", "n"]) == 2
+    assert "no folder (SIGNOFF_DIR unset)" in capsys.readouterr().err

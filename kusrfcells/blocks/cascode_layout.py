@@ -153,48 +153,43 @@ def draw_bypass(spec, canvas, kit, array, bars, centre):
 
 
 def draw_neutralisation(spec, canvas, kit, array, centre):
-    """Cross-coupled MIMs between the middle of the quads' tracks: CE_P to IN_N and CE_N to IN_P.
+    """Cross-coupled MIMs between the middle of the quads' tracks: CE_N to IN_P and CE_P to IN_N.
 
     Each capacitor's Metal5 plate is on the input, which hangs on the base track
     beside it; the TopMetal1 plate reaches the collector track of the same half
     of the pair through a Metal5 pad.
     """
     tracks = array["tracks"]
-    size = spec.neutral_size
-    half = size / 2
-    lower_base = min(tracks["BA"], key=lambda box: box.y1)
-    lower_collector = min(tracks["CB"], key=lambda box: box.y1)
-    upper_base = max(tracks["BB"], key=lambda box: box.y1)
-    upper_collector = max(tracks["CA"], key=lambda box: box.y1)
-    column = Box(centre - 0.5, 0, centre + 0.5, 1)
+    lower = (min(tracks["CB"], key=lambda box: box.y1), min(tracks["BA"], key=lambda box: box.y1))
+    upper = (max(tracks["CA"], key=lambda box: box.y1), max(tracks["BB"], key=lambda box: box.y1))
+    neutraliser(canvas, kit, spec.neutral_size, centre, *lower, upward=True)
+    neutraliser(canvas, kit, spec.neutral_size, centre, *upper, upward=False)
 
-    # CE_N to IN_P below the strip, IN_P plate on top
-    pad = Box(centre - 0.4, lower_collector.y2 + 0.05, centre + 0.4, lower_collector.y2 + 0.85)
-    bottom, top, mim = place_mim(canvas, kit, size, size, centre - half, pad.y2 + 0.3 + MIM_MARGIN)
-    if bottom.y2 + 0.3 > lower_base.y1:
-        raise ValueError("neutralisation capacitor does not fit between the lower tracks")
-    riser = canvas.rect("Metal4", Box(column.x1, lower_collector.y1, column.x2, pad.y2))
-    canvas.via("Metal3", "Metal4", Box(riser.x1, lower_collector.y1, riser.x2, lower_collector.y2))
+
+def neutraliser(canvas, kit, size, centre, collector, base, upward):
+    """One MIM between a collector track and a base track; upward when the base track is above."""
+    sign = 1 if upward else -1
+    near = collector.y2 if upward else collector.y1
+    pad = Box(centre - 0.4, near + sign * 0.05, centre + 0.4, near + sign * 0.85)
+    edge = pad.y2 if upward else pad.y1
+    mim_low = edge + 0.3 + MIM_MARGIN if upward else edge - 0.3 - MIM_MARGIN - size
+    bottom, top, mim = place_mim(canvas, kit, size, size, centre - size / 2, mim_low)
+    if (bottom.y2 + 0.3 > base.y1) if upward else (bottom.y1 - 0.3 < base.y2):
+        raise ValueError("neutralisation capacitor does not fit between its tracks")
+
+    riser = canvas.rect("Metal4", Box(centre - 0.5, min(collector.y1, pad.y1), centre + 0.5, max(collector.y2, pad.y2)))
+    canvas.via("Metal3", "Metal4", Box(riser.x1, collector.y1, riser.x2, collector.y2))
     canvas.via("Metal4", "Metal5", pad)
     canvas.top_stack(pad)
-    canvas.rect("TopMetal1", Box(centre - 0.82, pad.y1 - 0.35, centre + 0.82, top.y1 + 1.0))
-    drop = canvas.rect("Metal4", Box(column.x1, mim.y2 + 0.1, column.x2, lower_base.y2))
-    canvas.via("Metal3", "Metal4", Box(drop.x1, lower_base.y1, drop.x2, lower_base.y2))
-    canvas.via("Metal4", "Metal5", Box(drop.x1, mim.y2 + 0.1, drop.x2, bottom.y2))
-
-    # CE_P to IN_N above the strip, IN_N plate at the bottom
-    pad = Box(centre - 0.4, upper_collector.y1 - 0.85, centre + 0.4, upper_collector.y1 - 0.05)
-    bottom, top, mim = place_mim(canvas, kit, size, size, centre - half, pad.y1 - 0.3 - MIM_MARGIN - size)
-    if bottom.y1 - 0.3 < upper_base.y2:
-        raise ValueError("neutralisation capacitor does not fit between the upper tracks")
-    riser = canvas.rect("Metal4", Box(column.x1, pad.y1, column.x2, upper_collector.y2))
-    canvas.via("Metal3", "Metal4", Box(riser.x1, upper_collector.y1, riser.x2, upper_collector.y2))
-    canvas.via("Metal4", "Metal5", pad)
-    canvas.top_stack(pad)
-    canvas.rect("TopMetal1", Box(centre - 0.82, top.y2 - 1.0, centre + 0.82, pad.y2 + 0.35))
-    drop = canvas.rect("Metal4", Box(column.x1, upper_base.y1, column.x2, mim.y1 - 0.1))
-    canvas.via("Metal3", "Metal4", Box(drop.x1, upper_base.y1, drop.x2, upper_base.y2))
-    canvas.via("Metal4", "Metal5", Box(drop.x1, bottom.y1, drop.x2, mim.y1 - 0.1))
+    if upward:
+        canvas.rect("TopMetal1", Box(centre - 0.82, pad.y1 - 0.35, centre + 0.82, top.y1 + 1.0))
+        landing = Box(centre - 0.5, mim.y2 + 0.1, centre + 0.5, bottom.y2)
+    else:
+        canvas.rect("TopMetal1", Box(centre - 0.82, top.y2 - 1.0, centre + 0.82, pad.y2 + 0.35))
+        landing = Box(centre - 0.5, bottom.y1, centre + 0.5, mim.y1 - 0.1)
+    drop = canvas.rect("Metal4", Box(landing.x1, min(landing.y1, base.y1), landing.x2, max(landing.y2, base.y2)))
+    canvas.via("Metal3", "Metal4", Box(drop.x1, base.y1, drop.x2, base.y2))
+    canvas.via("Metal4", "Metal5", landing)
 
 
 def draw_output_rc(spec, canvas, kit, side, output, centre, ring_top, ring_inner_top, psd_top):

@@ -6,13 +6,12 @@ one the small-signal figures are taken at.
 """
 
 import argparse
-import os
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-from .power_bench import BenchError, ngspice_run, read_hbts
+from .power_bench import BenchError, add_signoff_options, missing_signoff_option, ngspice_run, read_hbts
 
 
 def deck(sp_deck, header, netlist, hbts):
@@ -59,14 +58,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("cell")
     parser.add_argument("sp_deck")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    add_signoff_options(parser)
     args = parser.parse_args(argv)
-    for key in ("header", "netlist", "folder"):
-        if not getattr(args, key):
-            print(f"dc bench: no {key} (SIGNOFF_{key.upper()} unset)", file=sys.stderr)
-            return 2
+    if missing_signoff_option(args, "dc bench"):
+        return 2
     try:
         _, hbts = read_hbts(args.netlist, args.cell)
         # one emitter a device: the Nx = 1 common-emitter devices, grouped by the collector net they share

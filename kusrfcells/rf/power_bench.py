@@ -441,17 +441,30 @@ def report(levels, hbts, cpu, runs, tuned, out=sys.stdout):
     return vce_name
 
 
+SIGNOFF_ENVIRONMENT = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "folder": "SIGNOFF_DIR"}
+
+
+def add_signoff_options(parser):
+    """--header, --netlist and --folder, defaulting to what signoff sets for a command bench."""
+    for key, variable in SIGNOFF_ENVIRONMENT.items():
+        parser.add_argument(f"--{key}", default=os.environ.get(variable))
+
+
+def missing_signoff_option(args, label):
+    for key, variable in SIGNOFF_ENVIRONMENT.items():
+        if not getattr(args, key):
+            print(f"{label}: no {key} ({variable} unset)", file=sys.stderr)
+            return True
+    return False
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("plan")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    add_signoff_options(parser)
     args = parser.parse_args(argv)
-    for key in ("header", "netlist", "folder"):
-        if not getattr(args, key):
-            print(f"power bench: no {key} (SIGNOFF_{key.upper()} unset)", file=sys.stderr)
-            return 2
+    if missing_signoff_option(args, "power bench"):
+        return 2
     try:
         bench = Bench(args.plan, args.header, args.netlist, args.folder)
         levels = bench.sweep()
