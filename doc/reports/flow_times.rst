@@ -158,3 +158,8 @@ The whole of ``.ci/run`` on a clean clone with an empty HOME, including the
 creation of the virtual environment from PyPI, took 86 s of wall time and
 122 s of CPU. No bench runs yet, so these figures hold DRC, LVS and extraction
 only.
+
+With the benches on the stabilised cascode, ``.ci/run`` on a clean clone at
+commit 1c1b354, held to two cores with ``taskset -c 0,1`` and an empty HOME,
+took 4 min 21 s of wall time and 6 min 42 s of CPU, against the 60 minute
+limit.
