@@ -18,7 +18,10 @@ CBN blk_n in_n {cblock}
 VREF ref 0 {vref}
 LBP ref in_p 2n
 LBN ref in_n 2n
-VCB vcb 0 1.7
+* common-base bases through 100 ohm, about the bias stack's output resistance,
+* so the cell's own bypass grounds them at RF
+VCB vcbs 0 1.7
+RCBF vcbs vcb 100
 
 * tank inductors feed VCC; the output DC blocks hold VCC at every drive, so they never recharge
 VCC vcc 0 {vdd}

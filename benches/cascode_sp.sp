@@ -21,7 +21,10 @@ XQREF ref ref eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XRREF eref 0 0 rppd w=4u l=0.5u m=1 b=0
 LBP ref in_p 2n
 LBN ref in_n 2n
-VCB vcb 0 1.7
+* common-base bases through 100 ohm, about the bias stack's output resistance,
+* so the cell's own bypass grounds them at RF
+VCB vcbs 0 1.7
+RCBF vcbs vcb 100
 
 * collector feeds
 VCC vcc 0 {vdd}

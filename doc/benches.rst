@@ -16,12 +16,16 @@ Bias of the cascode benches
 ---------------------------
 
 The common-emitter bases of ``cascode_main`` are fed from a bench reference: a
-0.3 mA ideal current into one diode-connected npn13G2 (Nx = 1) with the cell's
-own rppd ballast, so the quiescent current of about 0.3 mA an emitter follows
-the corner (5.6 to 5.9 mA for the whole cell over the three corners in
-``signoff sim signoff/cascode.toml sp``). The
-common-base bases sit at 1.7 V from an ideal source. The reference stands in
-for the HBT reference mirrors that the cascode design study adds to the cell.
+0.3 mA ideal current (``iref_ce``, unless a row sets it) into one
+diode-connected npn13G2 (Nx = 1) with the cell's own rppd ballast, so the
+quiescent current of about 0.3 mA an emitter follows the corner (5.6 to 5.9 mA
+for the whole cell over the three corners in
+``signoff sim signoff/cascode.toml sp``). The common-base bases sit at 1.7 V
+from a source behind 100 ohm, about the output resistance of the bias stack of
+the cascode study, so that the cell's own bypass grounds them at RF. With an
+ideal source at the pin the bypass changed no figure, and a few pH in its
+branch could have gone unseen (design review C3). The reference stands in for
+the HBT reference mirrors that the cascode design study adds to the cell.
 
 S-parameter bench
 -----------------
@@ -86,8 +90,9 @@ schematic at tt and -4 dBm. Blocks and feeds are
 kept small for the same reason, and the output blocks never recharge because
 the tank holds every collector at VCC.
 
-Each drive level is one or more transients of at most 80 periods with a step
-of a fortieth of a period. A level is settled when, between windows of 20
+Each drive level is one or more transients of at most 96 periods (36 before
+the first window, then two windows of 20 whose starts are 40 apart) with a
+step of a fortieth of a period. A level is settled when, between windows of 20
 periods whose starts are 40 periods apart, the fundamental moves less than
 0.02 dB and each supply's DC power moves less than 0.5 % of the total DC
 power, and when every HBT's thermal node is within 0.5 K of the steady
@@ -112,7 +117,8 @@ from the first level. Psat is the largest fundamental output of the sweep, and
 
 Every FFT window holds an even number of periods, so that a line at f0/2 falls
 on a bin. The bench prints ``spur_dbc``, the largest output line away from the
-harmonics of f0, as the worst over every drive level. The ``spur`` row of the
+harmonics of f0, in the differential and in the common-mode output voltage,
+against the differential fundamental, as the worst over every drive level. The ``spur`` row of the
 ``doherty_pa`` configuration will hold it at -40 dBc or lower at every corner
 and sample, because a PA that divides or oscillates under drive keeps a steady
 fundamental and steady supply currents, and would pass the power and PAE rows

@@ -311,3 +311,100 @@ same circuit, not kept, moved that figure to 340.0 K at ``tnom`` = 50 C and
 left it unchanged between circuit temperatures of 27 C and 85 C. ``dtemp`` is
 honoured (290.0 K printed for case b), so the noise bench must set its source
 resistor with ``dtemp`` equal to 290 K minus the corner temperature.
+
+Review of the cascode changes
+-----------------------------
+
+The stabilisation network of the cascode cell, the bias networks proposed in
+``doc/studies/cascode.rst`` and the power bench's method were reviewed by a
+reader who had no part in them, given the specification, the plan and the
+changes. The reviewer ran the extracted cell of commit 9e78b3d. Rows C2, C4,
+C5 and C6 concern bias networks that are not in the cell yet; their fixes are
+rules for that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - With 2 to 2.8 mA an emitter (the auxiliary's mean current at Psat),
+       common-mode K of the extracted cell fell to 0.56 to 0.96, because the
+       16.4 fF cross-coupled capacitors add to the common-mode feedback.
+     - high
+     - The neutralisation capacitors were cut to 2.3 um (8.3 fF) and the
+       benches feed VCB through 100 ohm (C3). The reviewer's 100 ohm in series
+       with each capacitor was not taken, because the middle of the quads has
+       no room for an rppd of that value. Extracted common-mode K at 2 mA is
+       now 1.35, 1.64 and 1.08 (tt, ss_hot, ff_cold).
+     - rows ``k_min_hot`` and ``k_cm_min_hot`` of ``signoff/cascode.toml``
+   * - C2
+     - The proposed beta-helper feed adds a common-mode dip at 12 to 16 GHz,
+       0.74 at 1 mA at ff_cold.
+     - medium-high
+     - About 50 ohm in series with each 2 nH feed, with the bias work.
+     - Not built yet.
+   * - C3
+     - With an ideal source on VCB the bypass changed no figure, while 10 pH
+       in its branch took common-mode K below 1.
+     - high
+     - The benches feed VCB through 100 ohm, and the bypass plate is tied to
+       VSS at the rail beside the common-base bases as well as at the far
+       rail. No tool here extracts the loop's inductance, so the margin
+       against it is not measured.
+     - sp rows of ``signoff/cascode.toml``
+   * - C4
+     - The proposed reference transistor runs at 1.50 to 1.75 V of V_CE,
+       above BVceo (1.4 V minimum) at every corner.
+     - high
+     - Cascode the reference with a device whose base is on VCB.
+     - Not built yet.
+   * - C5
+     - At ss, -40 C and 2.375 V the proposed V_BE stack gives V_B2 = 1.56 V
+       and the cell falls to 9.7 dBm and 15.0 % peak PAE.
+     - high
+     - V_B2 must track two V_BE plus a margin, or come from a regulated
+       follower that can sink; the crossing becomes a row with the bias.
+     - Not built yet.
+   * - C6
+     - At 85 C and 2.625 V the stack gives V_B2 near 1.96 V, and the
+       common-emitter V_CE peak reaches 1.42 V.
+     - medium-low
+     - As C5, with a ceiling on V_B2.
+     - Not built yet.
+   * - C7
+     - ``spur_dbc`` looked at the differential output only, so a common-mode
+       oscillation of +6 dB passed at -281 dBc.
+     - medium
+     - The common-mode output's lines count too.
+     - ``tests/test_power.py::test_spur_counts_a_common_mode_line``
+   * - C8
+     - A slow envelope of 0.5 dB with its crest between the two windows is
+       called settled.
+     - medium
+     - Check the fundamental period by period over the pass. No circuit case
+       was found.
+     - Not covered yet; a listed miss of the power bench.
+   * - C9
+     - The extracted input has a loaded Q of 13 to 23, which bounds an S11 of
+       -10 dB to 3.3 to 5.7 GHz of bandwidth, so the plan's 25 to 31 GHz input
+       match cannot be reached with this cell alone.
+     - medium
+     - The Doherty stage must budget loss for the S11 row.
+     - Not covered yet; "The Doherty stage at schematic level, with the two
+       named faults".
+   * - C10
+     - The drive plan jumps 15 dB between its first two levels, so a spur
+       confined to that range is never sampled.
+     - low
+     - Add a level near -18 dBm.
+     - Not covered yet; it costs one level of bench time.
+   * - C11
+     - The bench manual gave 80 periods a pass where the plan runs 96.
+     - low
+     - Manual corrected.
+     - ``doc/benches.rst``

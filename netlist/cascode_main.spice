@@ -66,8 +66,8 @@ XQCBN0 OUT_N VCB CE_N VSS npn13G2 Nx=5 le=0.9u we=0.07u
 XQCBN1 OUT_N VCB CE_N VSS npn13G2 Nx=5 le=0.9u we=0.07u
 XCBYPL VCB VSS cap_cmim w=27.3u l=23.4u m=1
 XCBYPR VCB VSS cap_cmim w=27.3u l=23.4u m=1
-XCNEUP CE_P IN_N cap_cmim w=3.25u l=3.25u m=1
-XCNEUN CE_N IN_P cap_cmim w=3.25u l=3.25u m=1
+XCNEUP CE_P IN_N cap_cmim w=2.3u l=2.3u m=1
+XCNEUN CE_N IN_P cap_cmim w=2.3u l=2.3u m=1
 XROUTP OUT_P ORC_P VSS rppd w=6u l=11.27u m=1 b=0
 XCOUTP ORC_P VSS cap_cmim w=18.25u l=18.25u m=1
 XROUTN OUT_N ORC_N VSS rppd w=6u l=11.27u m=1 b=0

@@ -423,3 +423,14 @@ def test_window_refuses_bad_point_count(points):
 def test_window_inside_record_is_accepted():
     for measure in measures(TIME, SIGNAL, periods=20):
         measure()
+
+
+def test_spur_counts_a_common_mode_line():
+    # a common-mode oscillation at 19.6 GHz leaves p - n clean but must not pass
+    time = numpy.arange(40 * 64 + 1) * PERIOD / 64
+    differential = 2.0 * numpy.cos(OMEGA * time)
+    common = 1.0 * numpy.cos(2 * numpy.pi * 0.7 * F0 * time)
+    plain = power.spur_dbc(time, differential, F0, 20, 40 * PERIOD)
+    both = power.spur_dbc(time, differential, F0, 20, 40 * PERIOD, v_common=common)
+    assert plain < -200
+    assert both == pytest.approx(20 * numpy.log10(1.0 / 2.0), abs=0.1)

@@ -29,7 +29,7 @@ Cell
      - 27.3 x 23.4 um each, 0.96 pF
    * - neutralisation
      - cap_cmim from ``CE_P`` to ``IN_N`` and from ``CE_N`` to ``IN_P``
-     - 3.25 x 3.25 um, 16.4 fF
+     - 2.3 x 2.3 um, 8.3 fF
    * - output RC
      - rppd from each output to a cap_cmim to ``VSS``
      - 500 ohm (w = 6 um, l = 11.27 um) and 0.5 pF (18.25 um square)
@@ -58,41 +58,49 @@ extracted common-mode K was then 0.48 at 80 GHz at ff_cold. A VSS shield
 between the straps and a Metal1 lift of the collector bar brought the two
 couplings to 0.4 and 3.4 fF.
 
-.. list-table:: ``signoff sim signoff/cascode.toml sp`` at commit 9e78b3d, extracted cell, bench quiescent point
+The study chose 16.4 fF of neutralisation. On the extracted cell that
+over-neutralised the common mode at the auxiliary's mean current (design
+review C1), and 8.3 fF was drawn instead, which keeps every K row with the
+common-base bases fed through 100 ohm.
+
+.. list-table:: ``signoff sim signoff/cascode.toml sp``, extracted cell, 8.3 fF of neutralisation
    :header-rows: 1
 
    * - corner
      - gain_tuned_db
      - k_min
-     - delta_max
      - k_cm_min
+     - k_min at 2 mA
+     - k_cm_min at 2 mA
    * - tt
-     - 17.48
-     - 10.25
-     - 0.879
-     - 2.18
+     - 16.68
+     - 5.14
+     - 2.85
+     - 1.82
+     - 1.35
    * - ss_hot
-     - 14.23
-     - 12.26
-     - 0.865
-     - 2.60
+     - 13.48
+     - 5.81
+     - 3.36
+     - 2.10
+     - 1.64
    * - ff_cold
-     - 21.09
-     - 8.83
-     - 0.889
-     - 1.74
+     - 20.29
+     - 4.23
+     - 2.30
+     - 1.99
+     - 1.08
 
 On the schematic the helper study also swept the bias from 1 uA to 2.8 mA an
 emitter, which covers the auxiliary's class-C quiescent point and its mean
 current at Psat. The worst K there was 1.24 (common mode, ff_cold, 2.8 mA).
-The extracted cell does not hold that margin. With the bench reference raised
-(``benches/cascode_sp.sp`` with ``iref_ce`` at 1, 2 and 2.8 mA, run on
-signoff's extracted netlist at commit 9e78b3d), differential K stays at 2.5
-or more, but common-mode K falls to 0.93, 0.71 and 0.72 at tt, 0.58 and 0.56
-at ff_cold for 2 and 2.8 mA, and 0.89 at ss_hot for 2 mA. The rows
-``k_cm_min`` at the quiescent point and ``k_min_hot`` and ``k_cm_min_hot`` at
-2 mA an emitter hold this in ``signoff/cascode.toml``, and the last one is
-unmet.
+With 16.4 fF of neutralisation and an ideal source on ``VCB``, the extracted
+cell of commit 9e78b3d did not hold that margin: common-mode K fell to 0.93,
+0.71 and 0.72 at tt for 1, 2 and 2.8 mA, 0.58 and 0.56 at ff_cold for 2 and
+2.8 mA, and 0.89 at ss_hot for 2 mA (``benches/cascode_sp.sp`` with
+``iref_ce`` raised, on signoff's extracted netlist). The rows ``k_cm_min`` at
+the quiescent point and ``k_min_hot`` and ``k_cm_min_hot`` at 2 mA an emitter
+hold this in ``signoff/cascode.toml``.
 
 The schematic with one parasitic of the extraction added at a time (ff_cold,
 2 mA an emitter, the sp deck of commit 9e78b3d) shows which one costs the
@@ -109,7 +117,7 @@ feed of the Doherty combiner) is the next thing to try.
 Power into R_L
 --------------
 
-.. list-table:: ``signoff run signoff/cascode.toml`` at commit 9e78b3d, extracted cell
+.. list-table:: ``signoff run signoff/cascode.toml``, extracted cell, 8.3 fF of neutralisation
    :header-rows: 1
 
    * - corner
@@ -117,19 +125,19 @@ Power into R_L
      - pae_peak_pct
      - pae_bo6_pct
    * - tt
-     - 12.85
+     - 13.47
      - 22.8
-     - 12.1
+     - 13.5
    * - ss_hot
-     - 12.50
-     - 20.9
-     - 12.4
+     - 13.03
+     - 20.8
+     - 13.2
    * - ff_cold
-     - 13.65
+     - 13.77
      - 23.8
-     - 14.8
+     - 14.6
 
-The stabilisation costs about 1.9 dB of Psat against the bare cell (14.77 dBm
+The stabilisation costs about 1.3 dB of Psat against the bare cell (14.77 dBm
 on the schematic at tt with the bias below): the output RC takes about 10 % of
 the output current and the base resistors lower the drive. At ff_cold the
 bench needs 36 periods before its first window, because the extracted input

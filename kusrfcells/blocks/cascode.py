@@ -21,7 +21,7 @@ class CascodeMain:
     # stabilisation: common-base bypass, cross-coupled neutralisation, output RC
     bypass_w: float = 27.3
     bypass_l: float = 23.4
-    neutral_size: float = 3.25
+    neutral_size: float = 2.3
     output_r_w: float = 6.0
     output_r_l: float = 11.27
     output_c_size: float = 18.25

@@ -129,10 +129,12 @@ def draw_bypass(spec, canvas, kit, array, bars, centre):
         tops.append(mim)
         plates.append(top)
 
-        # Metal5 plate down to the bottom rail
-        for step in range(int((bottom.width - 2.0) // 6.0) + 1):
-            x1 = bottom.x1 + 0.5 + step * 6.0
-            canvas.stack("Metal1", "Metal5", Box(x1, rail.y1 + 0.1, x1 + 2.0, rail.y2 - 0.1))
+        # Metal5 plate down to both rails; the top rail ties it beside the common-base bases,
+        # because a few pH in the bypass branch took common-mode K below 1 in a review run
+        for edge in (rail, array["rail_high"]):
+            for step in range(int((bottom.width - 2.0) // 6.0) + 1):
+                x1 = bottom.x1 + 0.5 + step * 6.0
+                canvas.stack("Metal1", "Metal5", Box(x1, edge.y1 + 0.1, x1 + 2.0, edge.y2 - 0.1))
 
     # VCB line up to TopMetal1, with a strap over both top plates
     # the TopMetal1 strap keeps MIM.e above the plates, and joins each plate over its whole width
@@ -167,7 +169,11 @@ def draw_neutralisation(spec, canvas, kit, array, centre):
 
 
 def neutraliser(canvas, kit, size, centre, collector, base, upward):
-    """One MIM between a collector track and a base track; upward when the base track is above."""
+    """One MIM between a collector track and a base track; upward when the base track is above.
+
+    The TopMetal1 strap runs over the whole top plate, because a small cmim's own
+    plate is narrower than TM1.a.
+    """
     sign = 1 if upward else -1
     near = collector.y2 if upward else collector.y1
     pad = Box(centre - 0.4, near + sign * 0.05, centre + 0.4, near + sign * 0.85)
@@ -182,10 +188,10 @@ def neutraliser(canvas, kit, size, centre, collector, base, upward):
     canvas.via("Metal4", "Metal5", pad)
     canvas.top_stack(pad)
     if upward:
-        canvas.rect("TopMetal1", Box(centre - 0.82, pad.y1 - 0.35, centre + 0.82, top.y1 + 1.0))
+        canvas.rect("TopMetal1", Box(centre - 0.82, pad.y1 - 0.35, centre + 0.82, top.y2))
         landing = Box(centre - 0.5, mim.y2 + 0.1, centre + 0.5, bottom.y2)
     else:
-        canvas.rect("TopMetal1", Box(centre - 0.82, top.y2 - 1.0, centre + 0.82, pad.y2 + 0.35))
+        canvas.rect("TopMetal1", Box(centre - 0.82, top.y1, centre + 0.82, pad.y2 + 0.35))
         landing = Box(centre - 0.5, bottom.y1, centre + 0.5, mim.y1 - 0.1)
     drop = canvas.rect("Metal4", Box(landing.x1, min(landing.y1, base.y1), landing.x2, max(landing.y2, base.y2)))
     canvas.via("Metal3", "Metal4", Box(drop.x1, base.y1, drop.x2, base.y2))

@@ -281,22 +281,29 @@ def thermal_converged(targets, present, tol_k=THERMAL_TOL_K):
     return worst <= tol_k
 
 
-def spur_dbc(time, v_diff, f0, periods, end, points_per_period=POINTS_PER_PERIOD):
+def spur_dbc(time, v_diff, f0, periods, end, points_per_period=POINTS_PER_PERIOD, v_common=None):
     """Largest line of the window away from DC and the harmonics, in dB below the fundamental.
 
     Only the harmonic bins themselves are left out. A coherent window has no
     leakage from a steady harmonic, so the bins beside it are lines like any
-    other. Returns -inf when every other bin is exactly zero.
+    other. With v_common, the lines of the common-mode voltage count too,
+    against the same differential fundamental, so that a common-mode
+    oscillation is not missed. Returns -inf when every other bin is exactly zero.
     """
-    values = window(time, v_diff, f0, periods, end, points_per_period)
     count = _periods(periods)
-    spectrum = numpy.abs(numpy.fft.rfft(values))
+    spectrum = numpy.abs(numpy.fft.rfft(window(time, v_diff, f0, periods, end, points_per_period)))
     fundamental = spectrum[count]
     if fundamental == 0:
         raise ValueError("the window holds no fundamental")
-    bins = numpy.arange(spectrum.size)
-    others = spectrum[(bins > 0) & (bins % count != 0)]
-    largest = others.max() if others.size else 0.0
+    spectra = [spectrum]
+    if v_common is not None:
+        spectra.append(numpy.abs(numpy.fft.rfft(window(time, v_common, f0, periods, end, points_per_period))))
+    largest = 0.0
+    for values in spectra:
+        bins = numpy.arange(values.size)
+        others = values[(bins > 0) & (bins % count != 0)]
+        if others.size:
+            largest = max(largest, others.max())
     if largest == 0:
         return -math.inf
     return 20.0 * math.log10(largest / fundamental)

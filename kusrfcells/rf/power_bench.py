@@ -327,7 +327,7 @@ class Bench:
             "pae_pct": power.pae_pct(late["pout"], pin, pdc_fft),
             "pdc_w": pdc_fft,
             "pdc_check_pct": power.dc_check_pct(pdc_fft, pdc_trapz),
-            "spur_dbc": power.spur_dbc(time, p - n, self.f0, width, end),
+            "spur_dbc": power.spur_dbc(time, p - n, self.f0, width, end, v_common=(p + n) / 2),
             "vce": vce,
             "emitter": emitter,
             "passes": passes,
