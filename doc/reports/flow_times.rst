@@ -111,7 +111,11 @@ and 84.5 s of CPU at tt, ss_hot and ff_cold, in 9 transients each. One run
 alone at ff_cold took 75.3 s. That is 2.3 to 2.9 times the 30 s budget, and
 the Doherty stage will cost more: the bench needs fewer passes (a better
 first thermal preset for each level) or shorter windows before the PA's 99
-runs can fit. The power bench settles a level in two or three transients of
+runs can fit.
+
+At commit 976a290 (8.3 fF of neutralisation, the common-base bases fed through
+100 ohm) the same run took 88.6, 114.7 and 82.3 s of CPU at tt, ss_hot and
+ff_cold. The power bench settles a level in two or three transients of
 40 to 80 periods, so a run spends about 700 periods. On the extracted cell at
 tt and ff_cold the run does not finish, because the unstabilised cascode does
 not settle under drive (``signoff/pending``). The whole ``doherty_pa`` block

@@ -63,7 +63,7 @@ over-neutralised the common mode at the auxiliary's mean current (design
 review C1), and 8.3 fF was drawn instead, which keeps every K row with the
 common-base bases fed through 100 ohm.
 
-.. list-table:: ``signoff sim signoff/cascode.toml sp``, extracted cell, 8.3 fF of neutralisation
+.. list-table:: ``signoff sim signoff/cascode.toml sp`` at commit 976a290, extracted cell
    :header-rows: 1
 
    * - corner
@@ -117,7 +117,7 @@ feed of the Doherty combiner) is the next thing to try.
 Power into R_L
 --------------
 
-.. list-table:: ``signoff run signoff/cascode.toml``, extracted cell, 8.3 fF of neutralisation
+.. list-table:: ``signoff run signoff/cascode.toml`` at commit 976a290, extracted cell
    :header-rows: 1
 
    * - corner
