@@ -316,9 +316,9 @@ Review of the cascode changes
 -----------------------------
 
 The stabilisation network of the cascode cell, the bias networks proposed in
-``doc/studies/cascode.rst`` and the power bench's method were reviewed by a
-reader who had no part in them, given the specification, the plan and the
-changes. The reviewer ran the extracted cell of commit 9e78b3d. Rows C2, C4,
+``doc/studies/cascode.rst`` and the power bench's method went through a design
+review by a reader who had no part in them and was given the specification,
+the plan and the changes. The reviewer ran the extracted cell of commit 9e78b3d. Rows C2, C4,
 C5 and C6 concern bias networks that are not in the cell yet; their fixes are
 rules for that work.
 
