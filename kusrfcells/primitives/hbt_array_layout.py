@@ -51,6 +51,18 @@ def contacted_ring(canvas, outer, inner):
         canvas.cuts("Cont", side, 0.16, 0.2, 0.0, 0.25)
 
 
+def side_straps(names, edge, step, bottom, top):
+    """Metal4 straps side by side from edge outward, to the left for step -1; the far edge too."""
+    placed = []
+    for index, name in enumerate(names):
+        width = SHIELD_WIDTH if name == "shield" else STRAP_WIDTH
+        near = edge + step * (STRAP_SPACE if index else 0.0)
+        far = near + step * width
+        placed.append((name, Box(min(near, far), bottom, max(near, far), top)))
+        edge = far
+    return placed, edge
+
+
 def draw_array(spec, canvas, kit):
     npn = kit.npn13g2(1)
     ballast = kit.rppd(spec.ballast_w, spec.ballast_l)
@@ -100,23 +112,11 @@ def draw_array(spec, canvas, kit):
     right_column = Box(last_x + outer.x2, bottom, last_x + outer.x2 + COLUMN_WIDTH, top)
     left_names = ["CA", "shield", "BA"] + (["E"] if spec.emitter == "E" else [])
     right_names = ["CB", "shield", "BB"]
-    straps = {}
-    shields = []
-    edge = left_column.x2
-    for name in left_names:
-        x2 = edge if name == "CA" else edge - STRAP_SPACE
-        width = SHIELD_WIDTH if name == "shield" else STRAP_WIDTH
-        box = Box(x2 - width, bottom, x2, top)
-        (shields.append(box) if name == "shield" else straps.__setitem__(name, box))
-        edge = box.x1
+    left, edge = side_straps(left_names, left_column.x2, -1, bottom, top)
     left_edge = edge - EDGE
-    edge = right_column.x1
-    for name in right_names:
-        x1 = edge if name == "CB" else edge + STRAP_SPACE
-        width = SHIELD_WIDTH if name == "shield" else STRAP_WIDTH
-        box = Box(x1, bottom, x1 + width, top)
-        (shields.append(box) if name == "shield" else straps.__setitem__(name, box))
-        edge = box.x2
+    right, edge = side_straps(right_names, right_column.x1, 1, bottom, top)
+    straps = {name: box for name, box in left + right if name != "shield"}
+    shields = [box for name, box in left + right if name == "shield"]
     right_edge = max(edge + EDGE, right_column.x2 + EDGE)
     rail_low = Box(left_edge, bottom, right_edge, bottom_ring)
     rail_high = Box(left_edge, top_ring, right_edge, top)

@@ -205,7 +205,7 @@ class Bench:
     def tune(self):
         """Bench tank and input match from the sp deck at the quiescent point."""
         lines = self.sp_deck.read_text().splitlines()
-        text = "\n".join(lines[:1] + self.includes() + lines[1:]).replace("rusage all", "")
+        text = "\n".join(lines[:1] + self.includes() + lines[1:])
         if "rusage" not in text:
             text = text.replace(".endc", "rusage all\n.endc")
         folder = self.ngspice("tuning", text)
@@ -297,14 +297,11 @@ class Bench:
         late = self.figures(waves, end)
         pdc_fft = 0.0
         pdc_trapz = 0.0
-        for node, value in self.plan["current_supplies"].values():
-            voltage = waves[f"v({node})"]
-            current = numpy.full_like(time, value)
-            pdc_fft += abs(power.dc_power_fft(time, voltage, current, self.f0, width, end))
-            pdc_trapz += abs(power.dc_power_trapz(time, voltage, current, self.f0, width, end))
-        for supply, node in self.plan["supplies"].items():
-            voltage = waves[f"v({node})"]
-            current = -waves[f"i({supply.lower()})"]
+        supplies = [(waves[f"v({node})"], numpy.full_like(time, value))
+                    for node, value in self.plan["current_supplies"].values()]
+        supplies += [(waves[f"v({node})"], -waves[f"i({supply.lower()})"])
+                     for supply, node in self.plan["supplies"].items()]
+        for voltage, current in supplies:
             # every supply counts at its magnitude, so a bias source that sinks current never flatters PAE
             pdc_fft += abs(power.dc_power_fft(time, voltage, current, self.f0, width, end))
             pdc_trapz += abs(power.dc_power_trapz(time, voltage, current, self.f0, width, end))
