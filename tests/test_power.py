@@ -434,3 +434,98 @@ def test_spur_counts_a_common_mode_line():
     both = power.spur_dbc(time, differential, F0, 20, 40 * PERIOD, v_common=common)
     assert plain < -200
     assert both == pytest.approx(20 * numpy.log10(1.0 / 2.0), abs=0.1)
+
+
+# Psat up to a stated compression
+
+CROSSING = [(-20.0, -5.0, 1.0), (-10.0, 5.0, 8.0), (-4.0, 10.0, 20.0), (0.0, 12.0, 28.0), (3.0, 13.0, 30.0)]
+
+
+def test_psat_interpolated_where_compression_crosses():
+    # compression 0, 0, 1, 3 and 5 dB; 4 dB lies halfway from level 3 to level 4
+    # pout 12 + 0.5 (13 - 12) = 12.5 dBm at 0 + 0.5 (3 - 0) = 1.5 dBm, PAE 28 + 0.5 (30 - 28) = 29 %
+    saturated = power.saturation(CROSSING)
+    assert saturated.psat_dbm == pytest.approx(12.5, abs=1e-12)
+    assert saturated.pin_dbm == pytest.approx(1.5, abs=1e-12)
+    assert saturated.pae_peak_pct == pytest.approx(29.0, abs=1e-12)
+    assert saturated.level == 4
+
+
+def test_psat_ignores_levels_past_the_compression():
+    # the output keeps rising past 4 dB, as on the extracted cascode
+    longer = CROSSING + [(6.0, 13.5, 29.0), (9.0, 13.9, 27.0)]
+    assert power.saturation(longer) == power.saturation(CROSSING)
+
+
+def test_backoff_on_the_curve_up_to_the_compression():
+    # 12.5 - 6 = 6.5 dBm between 5 dBm (8 %) and 10 dBm (20 %): 8 + 12 x 1.5 / 5 = 11.6 %
+    assert power.backoff_pae(power.saturation(CROSSING).curve) == pytest.approx(11.6, abs=1e-12)
+
+
+def test_doherty_dip_before_the_compression_is_passed():
+    # the main saturates at -3 dBm (0.17 dB/dB there), then the auxiliary lifts the gain again
+    # 4 dB lies a third of the way from 3.5 dB to 5 dB: 11.5 + 1.5 / 3 = 12 dBm
+    levels = [(-20.0, -5.0, 1.0), (-10.0, 5.0, 8.0), (-6.0, 8.5, 15.0), (-3.0, 9.0, 17.0), (0.0, 11.5, 24.0),
+              (3.0, 13.0, 30.0)]
+    saturated = power.saturation(levels)
+    assert saturated.psat_dbm == pytest.approx(12.0, abs=1e-12)
+    assert saturated.level == 5
+
+
+def test_largest_output_before_the_compression_counts():
+    # the output falls on the crossing segment, so the level before it holds Psat, and its PAE the peak
+    levels = [(-20.0, -5.0, 1.0), (0.0, 14.0, 31.0), (3.0, 13.5, 26.0)]
+    saturated = power.saturation(levels)
+    assert saturated.psat_dbm == 14.0
+    assert saturated.pae_peak_pct == 31.0
+    assert saturated.curve[-1][0] == pytest.approx(14.0 - 0.5 * 3.0 / 3.5, abs=1e-12)
+
+
+@pytest.mark.parametrize("levels, reached, level", [
+    ([(-20.0, -5.0, 1.0), (-10.0, 5.0, 8.0), (-4.0, 10.0, 20.0), (0.0, 12.5, 28.0)], "2.500", 3),
+    # the deepest compression is the dip, not the last level
+    ([(-20.0, -5.0, 1.0), (-10.0, 5.0, 8.0), (-3.0, 9.0, 17.0), (0.0, 12.5, 24.0)], "3.000", 2),
+])
+def test_compression_short_of_the_limit_fails(levels, reached, level):
+    with pytest.raises(ValueError, match=rf"reaches only {reached} dB \(level {level},"):
+        power.saturation(levels)
+
+
+def test_compression_exactly_at_the_limit_on_a_level():
+    saturated = power.saturation([(0.0, 10.0, 5.0), (5.0, 14.0, 20.0), (10.0, 16.0, 25.0)])
+    assert (saturated.psat_dbm, saturated.pin_dbm, saturated.pae_peak_pct, saturated.level) == (16.0, 10.0, 25.0, 2)
+
+
+def test_compression_just_past_the_limit():
+    # 4.001 dB at the second level: 4 / 4.001 of the way along the segment
+    saturated = power.saturation([(0.0, 10.0, 5.0), (10.0, 15.999, 25.0)])
+    assert saturated.psat_dbm == pytest.approx(10.0 + 5.999 * 4.0 / 4.001, abs=1e-9)
+    assert saturated.level == 1
+    with pytest.raises(ValueError, match="reaches only 3.999 dB"):
+        power.saturation([(0.0, 10.0, 5.0), (10.0, 16.001, 25.0)])
+
+
+def test_compression_limit_is_the_one_stated():
+    assert power.saturation(CROSSING, compression_db=1.0).psat_dbm == pytest.approx(10.0, abs=1e-12)
+    assert power.saturation(CROSSING, compression_db=2.0).psat_dbm == pytest.approx(11.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("levels, message", [
+    ([(-20.0, -5.0, 1.0), (-10.0, float("nan"), 8.0), (3.0, 13.0, 30.0)], "pout_dbm is nan"),
+    ([(-20.0, -5.0, 1.0), (-10.0, 5.0, float("inf")), (3.0, 13.0, 30.0)], "pae_pct is inf"),
+    ([(-20.0, -5.0, 1.0), (3.0, 13.0, 30.0), (-10.0, 5.0, 8.0)], "drive does not rise at level 2"),
+    ([(-20.0, -5.0, 1.0), (-20.0, -5.0, 1.0), (3.0, 13.0, 30.0)], "drive does not rise at level 1"),
+    ([(-20.0, -5.0), (3.0, 13.0)], "triple"),
+    ([(-20.0, -5.0, 1.0)], "at least two"),
+    ([], "at least two"),
+    ([(-20.0, "x", 1.0), (3.0, 13.0, 30.0)], "not a number"),
+])
+def test_saturation_refuses_bad_levels(levels, message):
+    with pytest.raises(ValueError, match=message):
+        power.saturation(levels)
+
+
+@pytest.mark.parametrize("limit", [0.0, -4.0, float("nan")])
+def test_saturation_refuses_bad_limit(limit):
+    with pytest.raises(ValueError, match="compression"):
+        power.saturation(CROSSING, compression_db=limit)

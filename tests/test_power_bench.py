@@ -1,10 +1,12 @@
+import io
 import json
 
 import numpy
 import pytest
 
 from conftest import CASES, ROOT
-from kusrfcells.rf.power_bench import Bench, BenchError, Hbt, read_hbts, read_waves
+from kusrfcells.rf import tuning
+from kusrfcells.rf.power_bench import Bench, BenchError, Hbt, per_emitter, read_hbts, read_waves, report
 
 
 def test_reads_hbts_of_one_cell():
@@ -91,3 +93,113 @@ def test_command_needs_the_signoff_environment(monkeypatch, capsys):
     assert "SIGNOFF_HEADER unset" in capsys.readouterr().err
     assert dc_bench.main(["cascode_main", "benches/cascode_sp.sp", "--header", "h", "--netlist", "n"]) == 2
     assert "no folder (SIGNOFF_DIR unset)" in capsys.readouterr().err
+
+
+# collector current an emitter at the Psat level
+
+F0 = 28e9
+PERIOD = 1 / F0
+
+
+def stand_in(hbts):
+    """A bench with its plan and devices but no ngspice, for synthetic records."""
+    bench = Bench.__new__(Bench)
+    bench.plan = {"window_periods": 20, "load": ["load_p", "load_n"], "supplies": {"VCC": "vcc"},
+                  "current_supplies": {}, "r_load": 100}
+    bench.f0 = F0
+    bench.period = PERIOD
+    bench.ports = {"in": "in_p", "out": "out_p", "vcb": "vcb", "vss": "0"}
+    bench.hbts = hbts
+    return bench
+
+
+def synthetic_waves(bench, currents):
+    """Record of 40 periods at 64 points a period; currents maps a device to (probe, DC, peak ripple) in A."""
+    time = numpy.arange(40 * 64 + 1) * PERIOD / 64
+    ripple = numpy.cos(2 * numpy.pi * F0 * time)
+    waves = {name: numpy.zeros_like(time) for name in bench.vectors()}
+    waves["time"] = time
+    waves["v(load_p)"] = 0.5 * ripple
+    waves["v(load_n)"] = -0.5 * ripple
+    waves["v(vcc)"] = numpy.full_like(time, 2.5)
+    waves["i(vcc)"] = numpy.full_like(time, -10e-3)
+    for hbt in bench.hbts:
+        for terminal, (mean, peak) in currents[hbt.name].items():
+            waves[bench.probe(hbt, terminal)] = mean + peak * ripple
+    return waves
+
+
+def test_collector_probe_is_saved():
+    bench = stand_in([Hbt("xq1", "mid", "in", "em", 1, "xdut")])
+    assert "@q.xdut.xq1.qnpn13g2[ic]" in bench.vectors()
+    assert "@q.xdut.xq1.qnpn13g2[ie]" in bench.vectors()
+
+
+@pytest.mark.parametrize("first_nx, second_nx", [(1, 4), (4, 1)])
+def test_summary_divides_each_current_by_its_emitters(first_nx, second_nx):
+    bench = stand_in([Hbt("xq1", "mid", "in", "em", first_nx, "xdut"), Hbt("xq2", "out", "vcb", "mid", second_nx, "xdut")])
+    currents = {"xq1": {"ic": (4e-3, 2e-3), "ie": (-4.1e-3, 2e-3)}, "xq2": {"ic": (8e-3, 6e-3), "ie": (-8.2e-3, 6e-3)}}
+    level = bench.summary(0.0, synthetic_waves(bench, currents), 40 * PERIOD, 1)
+    for hbt in bench.hbts:
+        mean, peak = currents[hbt.name]["ic"]
+        assert level["collector"][hbt.key] == pytest.approx(((mean + peak) / hbt.nx, mean / hbt.nx), rel=1e-9)
+        mean, peak = currents[hbt.name]["ie"]
+        assert level["emitter"][hbt.key] == pytest.approx(((abs(mean) + peak) / hbt.nx, abs(mean) / hbt.nx), rel=1e-9)
+
+
+def test_per_emitter_refuses_bad_input():
+    time = numpy.arange(40 * 64 + 1) * PERIOD / 64
+    with pytest.raises(BenchError, match="emitter count"):
+        per_emitter(time, numpy.ones_like(time), 0, F0, 20, 40 * PERIOD)
+    with pytest.raises(ValueError, match="NaN"):
+        per_emitter(time, numpy.full_like(time, numpy.nan), 1, F0, 20, 40 * PERIOD)
+    with pytest.raises(ValueError, match="not inside the record"):
+        per_emitter(time, numpy.ones_like(time), 1, F0, 20, 41 * PERIOD)
+
+
+SWEEP = [(-20.0, -5.0, 1.0), (-10.0, 5.0, 8.0), (-4.0, 10.0, 20.0), (0.0, 12.0, 28.0), (3.0, 13.0, 30.0),
+         (6.0, 13.5, 29.0)]
+
+
+def levels_with(collector_at_psat):
+    hbts = [Hbt("xq1", "mid", "in", "em", 1, "xdut"), Hbt("xq2", "out", "vcb", "mid", 4, "xdut")]
+    levels = []
+    for index, (pin, pout, pae) in enumerate(SWEEP):
+        small = {hbt.key: (1e-3, 0.5e-3) for hbt in hbts}
+        # the last level, past the compression, draws the most and must not be reported
+        largest = {hbt.key: (9e-3, 7e-3) for hbt in hbts}
+        collector = collector_at_psat if index == 4 else largest if index == 5 else small
+        levels.append({"pin_dbm": pin, "pout_dbm": pout, "pae_pct": pae, "spur_dbc": -60.0, "passes": 1,
+                       "pdc_check_pct": 0.1, "vce": {hbt.key: 2.0 for hbt in hbts},
+                       "emitter": dict(largest if index == 5 else small), "collector": collector})
+    return hbts, levels
+
+
+def printed(text, name):
+    return float(text.split(f"\n{name} = ")[1].split()[0])
+
+
+@pytest.mark.parametrize("collector", [
+    {"xdut.xq1": (3e-3, 1.2e-3), "xdut.xq2": (5e-3, 0.8e-3)},
+    {"xdut.xq1": (5e-3, 0.8e-3), "xdut.xq2": (3e-3, 1.2e-3)},
+])
+def test_report_takes_the_collector_current_at_the_psat_level(collector):
+    hbts, levels = levels_with(collector)
+    tuned = tuning.Tuning(28e9, 1.2e-9, 0.9e-9, 0.15e-12, 20.0, 20 - 10j)
+    out = io.StringIO()
+    report(levels, hbts, 1.0, 6, tuned, 4.0, out=out)
+    text = out.getvalue()
+    assert printed(text, "collector_peak_ma") == pytest.approx(5.0)
+    assert printed(text, "collector_dc_ma") == pytest.approx(1.2)
+    # the old figures stay the largest over every level
+    assert printed(text, "emitter_peak_ma") == pytest.approx(9.0)
+    assert printed(text, "psat_dbm") == pytest.approx(12.5)
+    assert printed(text, "pae_peak_pct") == pytest.approx(29.0)
+    assert printed(text, "pae_bo6_pct") == pytest.approx(11.6)
+
+
+def test_report_fails_short_of_the_compression():
+    hbts, levels = levels_with({})
+    tuned = tuning.Tuning(28e9, 1.2e-9, 0.9e-9, 0.15e-12, 20.0, 20 - 10j)
+    with pytest.raises(ValueError, match="short of 12 dB"):
+        report(levels, hbts, 1.0, 6, tuned, 12.0, out=io.StringIO())

@@ -1,5 +1,6 @@
 import math
 import numbers
+from dataclasses import dataclass
 
 import numpy
 
@@ -355,3 +356,60 @@ def peak_abs(values_by_name):
         if best is None or abs(values[index]) > abs(best[1]):
             best = (name, float(values[index]))
     return best
+
+
+@dataclass(frozen=True)
+class Saturation:
+    psat_dbm: float
+    pae_peak_pct: float
+    level: int
+    pin_dbm: float
+    curve: tuple
+
+
+def saturation(levels, compression_db=4.0):
+    """Psat: the largest output up to compression_db of gain compression against the first level.
+
+    levels holds (pin_dbm, pout_dbm, pae_pct) in rising drive. The output
+    and PAE at exactly compression_db are interpolated linearly in dB on the
+    segment where the compression first crosses it, and level is the index
+    of the first level at or past it. curve holds the (pout_dbm, pae_pct)
+    points up to that crossing, for the back-off interpolation.
+    """
+    limit = _positive(compression_db, "compression")
+    table = []
+    for entry in levels:
+        try:
+            pin, pout, pae = entry
+        except (TypeError, ValueError):
+            raise ValueError(f"level {entry!r} is not a (pin_dbm, pout_dbm, pae_pct) triple") from None
+        table.append((_finite(pin, "pin_dbm"), _finite(pout, "pout_dbm"), _finite(pae, "pae_pct")))
+    if len(table) < 2:
+        raise ValueError(f"{len(table)} drive levels, at least two are needed to find the compression")
+    for index in range(1, len(table)):
+        if table[index][0] <= table[index - 1][0]:
+            raise ValueError(f"drive does not rise at level {index} ({table[index - 1][0]:g} dBm, "
+                             f"then {table[index][0]:g} dBm)")
+
+    gain_ss = table[0][1] - table[0][0]
+    compression = [gain_ss - (pout - pin) for pin, pout, _ in table]
+    crossing = next((index for index, value in enumerate(compression) if value >= limit), None)
+    if crossing is None:
+        worst = max(range(len(table)), key=lambda index: compression[index])
+        raise ValueError(f"gain compression reaches only {compression[worst]:.3f} dB (level {worst}, "
+                         f"{table[worst][0]:g} dBm), short of {limit:g} dB")
+
+    before, after = table[crossing - 1], table[crossing]
+    if compression[crossing] == limit:
+        pin, pout, pae = after
+    else:
+        fraction = (limit - compression[crossing - 1]) / (compression[crossing] - compression[crossing - 1])
+        pin, pout, pae = (low + fraction * (high - low) for low, high in zip(before, after))
+    curve = tuple((level[1], level[2]) for level in table[:crossing]) + ((pout, pae),)
+    return Saturation(
+        psat_dbm=max(point[0] for point in curve),
+        pae_peak_pct=max(point[1] for point in curve),
+        level=crossing,
+        pin_dbm=pin,
+        curve=curve,
+    )

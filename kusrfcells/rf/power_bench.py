@@ -146,8 +146,8 @@ class Bench:
     def thermal(self, hbt):
         return f"{hbt.key}.t"
 
-    def probe(self, hbt):
-        return f"@q.{hbt.key}.qnpn13g2[ie]"
+    def probe(self, hbt, terminal="ie"):
+        return f"@q.{hbt.key}.qnpn13g2[{terminal}]"
 
     def vectors(self):
         names = [f"v({node})" for node in self.plan["load"]]
@@ -159,6 +159,7 @@ class Bench:
         names += [f"v({node})" for node in nodes]
         names += [f"v({self.thermal(hbt)})" for hbt in self.hbts]
         names += [self.probe(hbt) for hbt in self.hbts]
+        names += [self.probe(hbt, "ic") for hbt in self.hbts]
         return names
 
     def includes(self):
@@ -308,15 +309,14 @@ class Bench:
         p, n = (waves[f"v({node})"] for node in self.plan["load"])
         vce = {}
         emitter = {}
-        # peaks from the record's own points in the window, means from the resampled window
-        inside = (time >= end - width * self.period * (1 + 1e-9)) & (time <= end * (1 + 1e-12))
+        collector = {}
+        inside = _inside(time, self.f0, width, end)
         for hbt in self.hbts:
-            collector = _node_wave(waves, self.node(hbt, hbt.collector), time)
+            collector_voltage = _node_wave(waves, self.node(hbt, hbt.collector), time)
             emitter_voltage = _node_wave(waves, self.node(hbt, hbt.emitter), time)
-            vce[hbt.key] = float(numpy.max((collector - emitter_voltage)[inside]))
-            current = waves[self.probe(hbt)] / hbt.nx
-            emitter[hbt.key] = (float(numpy.max(numpy.abs(current[inside]))),
-                                 abs(power.dc(time, current, self.f0, width, end)))
+            vce[hbt.key] = float(numpy.max((collector_voltage - emitter_voltage)[inside]))
+            emitter[hbt.key] = per_emitter(time, waves[self.probe(hbt)], hbt.nx, self.f0, width, end)
+            collector[hbt.key] = per_emitter(time, waves[self.probe(hbt, "ic")], hbt.nx, self.f0, width, end)
         pin = 10 ** (pin_dbm / 10.0) * 1e-3
         return {
             "pin_dbm": pin_dbm,
@@ -327,6 +327,7 @@ class Bench:
             "spur_dbc": power.spur_dbc(time, p - n, self.f0, width, end, v_common=(p + n) / 2),
             "vce": vce,
             "emitter": emitter,
+            "collector": collector,
             "passes": passes,
         }
 
@@ -374,6 +375,23 @@ def ngspice_run(folder, text):
     return log, float(match.group(1))
 
 
+def _inside(time, f0, periods, end):
+    # peaks come from the record's own points in the window, means from the resampled window
+    return (time >= end - periods / f0 * (1 + 1e-9)) & (time <= end * (1 + 1e-12))
+
+
+def per_emitter(time, current, nx, f0, periods, end):
+    """Peak magnitude and magnitude of the mean of a device's current over the window, divided by its Nx."""
+    if isinstance(nx, bool) or not isinstance(nx, int) or nx < 1:
+        raise BenchError(f"emitter count must be a whole number of 1 or more, got {nx!r}")
+    current = numpy.asarray(current, dtype=float) / nx
+    mean = abs(power.dc(time, current, f0, periods, end))
+    inside = _inside(numpy.asarray(time, dtype=float), f0, periods, end)
+    if not numpy.any(inside):
+        raise BenchError("no record point inside the window")
+    return float(numpy.max(numpy.abs(current[inside]))), mean
+
+
 def _node_wave(waves, node, time):
     if node == "0":
         return numpy.zeros_like(time)
@@ -403,8 +421,9 @@ def read_waves(path, names):
     return waves
 
 
-def report(levels, hbts, cpu, runs, tuned, out=sys.stdout):
-    psat = max(level["pout_dbm"] for level in levels)
+def report(levels, hbts, cpu, runs, tuned, compression_db, out=sys.stdout):
+    saturated = power.saturation([(level["pin_dbm"], level["pout_dbm"], level["pae_pct"]) for level in levels],
+                                 compression_db)
     print(f"bench tuning at {tuned.frequency / 1e9:g} GHz: tank {tuned.ltank_side * 1e12:.1f} pH a side, "
           f"input {tuned.zin_side.real:.2f}{tuned.zin_side.imag:+.2f}j ohm a side matched by "
           f"{tuned.cmatch_side * 1e15:.1f} fF and {tuned.lmatch_side * 1e12:.1f} pH, "
@@ -420,17 +439,26 @@ def report(levels, hbts, cpu, runs, tuned, out=sys.stdout):
         peak, dc = last["emitter"][hbt.key]
         print(f"  {hbt.key:16s} Nx {hbt.nx:2d}  V_CE peak {last['vce'][hbt.key]:6.3f} V  "
               f"emitter peak {peak * 1e3:6.3f} mA  DC {dc * 1e3:6.3f} mA", file=out)
+    # the largest output up to the compression is drawn on the segment that ends at this level
+    at_psat = levels[saturated.level]["collector"]
+    print(f"collector current an emitter at level {saturated.level}, the first with {compression_db:g} dB "
+          f"of compression (reached at {saturated.pin_dbm:.2f} dBm available)", file=out)
+    for hbt in hbts:
+        peak, dc = at_psat[hbt.key]
+        print(f"  {hbt.key:16s} Nx {hbt.nx:2d}  collector peak {peak * 1e3:6.3f} mA  DC {dc * 1e3:6.3f} mA", file=out)
     vce_name, vce_peak = power.peak_abs({hbt.key: max(level["vce"][hbt.key] for level in levels) for hbt in hbts})
-    print(f"psat_dbm = {psat:.4f}", file=out)
-    print(f"pae_peak_pct = {max(level['pae_pct'] for level in levels):.4f}", file=out)
-    print(f"pae_bo6_pct = {power.backoff_pae([(level['pout_dbm'], level['pae_pct']) for level in levels]):.4f}",
-          file=out)
+    print(f"psat_dbm = {saturated.psat_dbm:.4f}", file=out)
+    print(f"pae_peak_pct = {saturated.pae_peak_pct:.4f}", file=out)
+    # the curve's largest output is Psat, so the back-off point is taken from it
+    print(f"pae_bo6_pct = {power.backoff_pae(saturated.curve):.4f}", file=out)
     print(f"gain_ss_db = {levels[0]['pout_dbm'] - levels[0]['pin_dbm']:.4f}", file=out)
     print(f"vce_peak_v = {vce_peak:.4f}", file=out)
     print(f"emitter_peak_ma = {max(value[0] for level in levels for value in level['emitter'].values()) * 1e3:.4f}",
           file=out)
     print(f"emitter_dc_ma = {max(value[1] for level in levels for value in level['emitter'].values()) * 1e3:.4f}",
           file=out)
+    print(f"collector_peak_ma = {max(peak for peak, _ in at_psat.values()) * 1e3:.4f}", file=out)
+    print(f"collector_dc_ma = {max(dc for _, dc in at_psat.values()) * 1e3:.4f}", file=out)
     print(f"spur_dbc = {max(level['spur_dbc'] for level in levels):.4f}", file=out)
     print(f"pdc_check_pct = {max(level['pdc_check_pct'] for level in levels):.4f}", file=out)
     print(f"bench_cpu_s = {cpu:.3f}", file=out)
@@ -468,7 +496,7 @@ def main(argv=None):
         for level in levels:
             if level["pdc_check_pct"] > 1.0:
                 raise BenchError(f"DC power by FFT and by integration differ by {level['pdc_check_pct']:.2f} %")
-        report(levels, bench.hbts, bench.cpu, bench.runs, bench.tuned)
+        report(levels, bench.hbts, bench.cpu, bench.runs, bench.tuned, bench.plan["compression_db"])
     except (BenchError, ValueError, OSError) as error:
         print(f"power bench: {error}", file=sys.stderr)
         return 1
