@@ -42,11 +42,13 @@ let vref = v(ref)
 echo "icc_ma = $&icc"
 echo "vref_v = $&vref"
 
-* wide sweep, then the dense band
+* wide sweep, the dense band, then past 80 GHz for the unilateral-gain check
 sp lin 80 1e9 80e9
 wrdata sp.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 sp lin 81 26e9 30e9
 set appendwrite
+wrdata sp.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+sp lin 120 81e9 200e9
 wrdata sp.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 

@@ -324,12 +324,12 @@ def test_round_trip_keeps_the_direction(tmp_path):
     assert read.port_names == ["IN_P", "OUT_P", "IN_N", "OUT_N"]
 
 
-def test_two_sweeps_merge(tmp_path):
+def test_three_sweeps_merge(tmp_path):
     sweep = sparams.read_sweep(CASES / "pads_sp.txt")
     assert sweep.f[0] == pytest.approx(1 * GHZ)
-    assert sweep.f[-1] == pytest.approx(80 * GHZ)
+    assert sweep.f[-1] == pytest.approx(200 * GHZ)
     assert numpy.all(numpy.diff(sweep.f) > 1)
-    assert len(sweep.f) == 80 + 31 - 3
+    assert len(sweep.f) == 80 + 31 - 3 + 120
 
 
 def test_disagreeing_sweeps_fail(tmp_path):
@@ -401,8 +401,10 @@ def test_command_prints_the_figures(tmp_path):
     result = measure("sp", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["gain_db", "s11_db", "k_min", "delta_max", "k_cm_min"]
+    assert [line.split(" = ")[0] for line in lines] == ["gain_db", "s11_db", "k_min", "delta_max", "k_cm_min",
+                                                         "k_wide_fail_points", "k_wide_min", "wide_top_ghz"]
     assert float(lines[2].split(" = ")[1]) == pytest.approx(2.125)
+    assert lines[5:] == ["k_wide_fail_points = 0", "k_wide_min = 2.125", "wide_top_ghz = 200"]
 
 
 def test_command_with_file():
@@ -425,4 +427,133 @@ def test_command_fails(tmp_path, args, folder, message):
     result = measure(*args, folder=tmp_path if folder else None)
     assert result.returncode != 0
     assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+# Mason's U and stability above 80 GHz
+
+UNSTABLE = [[0.8, -0.05], [3.0, -0.8]]
+
+
+def test_mason_u_against_the_admittance_form():
+    # U = |y21 - y12|^2 / (4 (g11 g22 - g12 g21)) = 0.101^2 / (4 (1e-4 + 1e-4)) = 12.75125
+    y = numpy.array([[[0.02, -0.001], [0.1, 0.005]]], dtype=complex)
+    s = skrf.network.y2s(y, 50)
+    assert sparams.mason_u(s)[0] == pytest.approx(12.75125, rel=1e-9)
+    assert sparams.mason_u(s)[0] != pytest.approx(12.75125 / 2, rel=0.3)
+
+
+def test_mason_u_of_a_unilateral_two_port():
+    # |S21|^2 / ((1 - |S11|^2)(1 - |S22|^2)) = 4 / (0.75 x 0.64)
+    s = numpy.array([[0.5, 0.0], [2.0, 0.6j]])
+    assert sparams.mason_u(s)[0] == pytest.approx(4 / (0.75 * 0.64), rel=1e-12)
+
+
+def test_mason_u_of_reciprocal_and_active_two_ports():
+    assert sparams.mason_u(attenuator(numpy.array([1 * GHZ]), 0.5))[0] == 0.0
+    # an input reflection above 1 leaves the denominator negative
+    assert sparams.mason_u(numpy.array([[1.2, 0.01], [2.0, 0.1]]))[0] == numpy.inf
+
+
+def test_unstable_two_port_has_k_below_and_u_above_one():
+    # K = (1 - 1.28 + 0.49^2) / 0.3 = -0.133, U = 3.05^2 / (0.2401 - 0.28 + 0.3) = 35.76
+    assert sparams.rollett_k(numpy.array(UNSTABLE))[0] == pytest.approx(-0.0399 / 0.3, rel=1e-9)
+    assert sparams.mason_u(numpy.array(UNSTABLE))[0] == pytest.approx(3.05 ** 2 / 0.2601, rel=1e-9)
+
+
+WIDE = numpy.array([79e9, 80e9, 81e9, 150e9, 200e9])
+
+
+def stable(count=WIDE.size):
+    return numpy.full(count, 3.0), numpy.full(count, 0.5)
+
+
+@pytest.mark.parametrize("k, u, counted", [
+    (1.0, 1.0, True),
+    (1.0 - 1e-9, 5.0, True),
+    (1.0 + 1e-9, 5.0, False),
+    (0.5, 1.0 + 1e-9, True),
+    (0.5, 1.0 - 1e-9, False),
+    (0.5, numpy.inf, True),
+])
+@pytest.mark.parametrize("mode", [0, 1])
+def test_wide_limits_in_each_mode(k, u, counted, mode):
+    modes = [stable(), stable()]
+    modes[mode] = (numpy.array([3.0, 3.0, 3.0, k, 3.0]), numpy.array([0.5, 0.5, 0.5, u, 0.5]))
+    count, least = sparams.wide_fail_points(WIDE, modes)
+    assert count == (1 if counted else 0)
+    assert least == pytest.approx(min(k, 3.0))
+
+
+@pytest.mark.parametrize("frequencies, counted", [
+    ([79e9, 80e9, 200e9], False),
+    ([79e9, 80.001e9, 200e9], True),
+])
+def test_wide_range_starts_past_80_ghz(frequencies, counted):
+    # the points at 79 GHz and at the second frequency fail; 79 GHz belongs to k_min and never counts
+    k, u = numpy.array([0.5, 0.5, 3.0]), numpy.array([5.0, 5.0, 0.5])
+    count, _ = sparams.wide_fail_points(numpy.array(frequencies), [(k, u), stable(3)])
+    assert count == (1 if counted else 0)
+
+
+def test_wide_range_ends_at_the_top():
+    k, u = numpy.array([3.0, 3.0, 0.5]), numpy.array([0.5, 0.5, 5.0])
+    assert sparams.wide_fail_points(numpy.array([79e9, 100e9, 200e9]), [stable(3), (k, u)]) == (1, 0.5)
+
+
+def test_a_point_failing_in_both_modes_counts_once():
+    k = numpy.array([3.0, 3.0, 0.5, 0.5, 3.0])
+    u = numpy.array([0.5, 0.5, 5.0, 5.0, 0.5])
+    other = (numpy.array([3.0, 3.0, 0.2, 3.0, 0.7]), numpy.array([0.5, 0.5, 5.0, 0.5, 2.0]))
+    assert sparams.wide_fail_points(WIDE, [(k, u), other]) == (3, 0.2)
+    assert sparams.wide_fail_points(WIDE, [other, (k, u)]) == (3, 0.2)
+
+
+def test_wide_points_in_any_order():
+    k = numpy.array([0.1, 3.0, 0.9, 1.5, 0.4])
+    u = numpy.array([5.0, 0.5, 2.0, 2.0, 0.9])
+    order = numpy.array([4, 2, 0, 3, 1])
+    expected = (1, 0.4)
+    assert sparams.wide_fail_points(WIDE, [(k, u), stable()]) == expected
+    assert sparams.wide_fail_points(WIDE[order], [(k[order], u[order]), stable()]) == expected
+    assert sparams.wide_fail_points(WIDE[::-1], [(k[::-1], u[::-1]), stable()]) == expected
+
+
+@pytest.mark.parametrize("frequencies, modes, message", [
+    (numpy.array([1e9, 40e9, 80e9]), [stable(3)], "no point above 80 GHz"),
+    (numpy.array([]), [stable(0)], "non-empty"),
+    (numpy.array([79e9, numpy.nan, 90e9]), [stable(3)], "finite"),
+    (WIDE, [stable(4)], "points"),
+    (WIDE, [(numpy.full(5, numpy.nan), numpy.full(5, 0.5))], "not a number"),
+])
+def test_wide_check_refuses_what_it_cannot_judge(frequencies, modes, message):
+    with pytest.raises(sparams.SparamError, match=message):
+        sparams.wide_fail_points(frequencies, modes)
+
+
+def test_wide_figures_of_a_mixed_mode_sweep():
+    frequencies = grid(90 * GHZ, 120 * GHZ, 190 * GHZ)
+    differential = two_port(frequencies)
+    common = two_port(frequencies, s21=0.5, s12=0.5)
+    differential[at(frequencies, 90 * GHZ)] = UNSTABLE
+    common[at(frequencies, 120 * GHZ)] = UNSTABLE
+    # below 80 GHz an unstable point belongs to k_min, not to the wide count
+    differential[at(frequencies, 40 * GHZ)] = UNSTABLE
+    values = sparams.wide_figures(from_modes(frequencies, differential, common))
+    assert values["k_wide_fail_points"] == 2
+    assert values["k_wide_min"] == pytest.approx(-0.0399 / 0.3, rel=1e-6)
+    assert values["wide_top_ghz"] == pytest.approx(190.0)
+
+
+def test_wide_figures_of_the_ngspice_pads():
+    values = sparams.wide_figures(sparams.read_sweep(CASES / "pads_sp.txt"))
+    assert values == {"k_wide_fail_points": 0, "k_wide_min": pytest.approx(2.125, rel=1e-7), "wide_top_ghz": 200.0}
+
+
+def test_command_fails_without_the_wide_sweep(tmp_path):
+    frequencies = grid()
+    path = write_wrdata(tmp_path / "sp.txt", from_modes(frequencies, two_port(frequencies), two_port(frequencies)))
+    result = measure("sp", "--file", path)
+    assert result.returncode == 1
+    assert "no point above 80 GHz" in result.stderr
     assert " = " not in result.stdout

@@ -81,13 +81,61 @@ def test_input_resistance_just_inside_the_source():
     assert tuned.zin_side.real == pytest.approx(49.5, abs=0.01)
 
 
+# inductors of finite Q
+
+
+def test_infinite_q_is_the_lossless_tuning():
+    y = unilateral()
+    y[0, 1] = -1j * OMEGA * 5e-15
+    lossless = tuning.tune(s_from_y(y), F0)
+    assert tuning.tune(s_from_y(y), F0, q=math.inf) == lossless
+    assert (lossless.rtank_side, lossless.rmatch_side) == (0.0, 0.0)
+    assert tuning.tune(s_from_y(y), F0, q=1e9).gain_db == pytest.approx(lossless.gain_db, abs=1e-6)
+
+
+def test_q15_against_hand_value():
+    # 10 ohm a side, purely resistive. The arm 10 + X/15 + jX must sit on the circle R'^2 + X^2 = 50 R',
+    # so with R' = 10 + X/15: 226 R'^2 - 4550 R' + 22500 = 0 and R' = 11.3984 ohm, X = 20.976 ohm.
+    # The source sees 50 ohm, so the base gets 10 / 11.3984 = 0.8773 of the available power.
+    # The tank cancels w 20 fF and adds w 20 fF / 15 = 0.23457 mS beside the 4 mS output and the 10 mS load:
+    # G_T = 0.8773 x 0.25^2 x 0.01 / (0.05 x 0.0142346^2) = 54.12, 17.334 dB (18.047 dB lossless).
+    tuned = tuning.tune(s_from_y(unilateral(g_in=0.05, c_in=0.0)), F0, q=15)
+    assert tuned.gain_db == pytest.approx(17.3338, abs=1e-4)
+    assert tuned.rmatch_side == pytest.approx(1.39841, abs=1e-5)
+    assert OMEGA * tuned.lmatch_side == pytest.approx(20.9761, abs=1e-4)
+    assert tuned.rtank_side == pytest.approx(OMEGA * tuned.ltank_side / 15, rel=1e-12)
+    # 2 L_side (1 + 1/Q^2) across the pair cancels 20 fF
+    assert 2 * tuned.ltank_side * (1 + 1 / 15 ** 2) == pytest.approx(1 / (OMEGA ** 2 * 20e-15), rel=1e-9)
+    lossless = tuning.tune(s_from_y(unilateral(g_in=0.05, c_in=0.0)), F0)
+    assert lossless.gain_db == pytest.approx(18.0465, abs=1e-4)
+
+
+@pytest.mark.parametrize("block", [None, 0.3e-12])
+def test_lossy_l_section_matches_fifty_ohm(block):
+    y = unilateral()
+    y[0, 1] = -1j * OMEGA * 5e-15
+    tuned = tuning.tune(s_from_y(y), F0, series_block=block, q=15)
+    blocking = 0 if block is None else 1 / (1j * OMEGA * block)
+    load = tuned.zin_side + tuned.rmatch_side + 1j * OMEGA * tuned.lmatch_side + blocking
+    seen = 1 / (1 / load + 1j * OMEGA * tuned.cmatch_side)
+    assert seen == pytest.approx(50.0 + 0j, abs=1e-6)
+    assert tuned.rmatch_side == pytest.approx(OMEGA * tuned.lmatch_side / 15, rel=1e-12)
+    assert tuned.gain_db < tuning.tune(s_from_y(y), F0, series_block=block).gain_db - 0.2
+
+
+@pytest.mark.parametrize("q", [0.0, -15.0, float("nan"), -math.inf, "fifteen"])
+def test_bad_q_fails(q):
+    with pytest.raises(tuning.TuningError, match="inductor Q"):
+        tuning.tune(s_from_y(unilateral()), F0, q=q)
+
+
 def run_tuned(path):
     return subprocess.run([sys.executable, "-m", "kusrfcells.rf.measure", "sp_tuned", "--file", str(path)],
                           capture_output=True, text=True, cwd=ROOT)
 
 
 def test_command_prints_the_tuned_gain(tmp_path):
-    frequencies = grid()
+    frequencies = grid(120e9, 200e9)
     omega = 2 * math.pi * frequencies
     differential = numpy.empty((len(frequencies), 2, 2), dtype=complex)
     for index, w in enumerate(omega):
@@ -100,6 +148,10 @@ def test_command_prints_the_tuned_gain(tmp_path):
     gain = float(result.stdout.split("gain_tuned_db = ")[1].split()[0])
     expected = 10 * math.log10(0.25 ** 2 * 0.01 / (0.02 * 0.014 ** 2))
     assert gain == pytest.approx(expected, abs=1e-4)
+    lossy = float(result.stdout.split("gain_q15_db = ")[1].split()[0])
+    at_centre = s_from_y(numpy.array([[0.02 + 1j * OMEGA * 60e-15, 0], [0.25, 0.004 + 1j * OMEGA * 20e-15]]))
+    assert lossy == pytest.approx(tuning.tune(at_centre, F0, q=15).gain_db, abs=1e-4)
+    assert lossy < gain - 0.5
 
 
 def test_command_refuses_a_resistive_output():

@@ -9,18 +9,20 @@ from . import sparams, tuning
 
 
 def sp(path):
-    return sparams.figures(sparams.read_sweep(path))
+    network = sparams.read_sweep(path)
+    return {**sparams.figures(network), **sparams.wide_figures(network)}
 
 
 def sp_tuned(path):
-    """The sp figures and the gain with an ideal bench tank and input match."""
+    """The sp figures and the gain with a bench tank and input match, ideal and with inductors of Q = 15."""
+    values = sp(path)
     network = sparams.read_sweep(path)
-    values = sparams.figures(network)
     differential, _ = sparams.mixed_mode(network)
     index = int(numpy.argmin(numpy.abs(differential.f - sparams.CENTRE_HZ)))
     if abs(differential.f[index] - sparams.CENTRE_HZ) > sparams.EDGE_HZ:
         raise sparams.SparamError(f"{path}: no point at {sparams.CENTRE_HZ / 1e9:g} GHz for the bench tuning")
     values["gain_tuned_db"] = tuning.tune(differential.s[index], sparams.CENTRE_HZ).gain_db
+    values["gain_q15_db"] = tuning.tune(differential.s[index], sparams.CENTRE_HZ, q=tuning.INDUCTOR_Q).gain_db
     return values
 
 

@@ -12,6 +12,7 @@ BAND_HZ = (26.5e9, 29.5e9)
 BAND_STEP_HZ = 100e6
 RANGE_HZ = (1e9, 80e9)
 RANGE_STEP_HZ = 1e9
+WIDE_FROM_HZ = 80e9
 
 # a point within EDGE_HZ of a band edge or of another point is taken to sit
 # on it, because ngspice rounds the printed frequency
@@ -146,6 +147,60 @@ def rollett_k(network):
     loop = 2 * numpy.abs(s[:, 0, 1] * s[:, 1, 0])
     with numpy.errstate(divide="ignore", invalid="ignore"):
         return numpy.where(loop > 0, numerator / numpy.where(loop > 0, loop, 1), numpy.inf)
+
+
+def mason_u(network):
+    """Mason's unilateral gain U of a two-port at each frequency.
+
+    From U = |S21 - S12|^2 / (1 - |S11|^2 - |S22|^2 + |delta|^2 - 2 Re(S21 S12*)),
+    which holds at S12 = 0 too. A passive two-port has 0 <= U <= 1 and a
+    positive denominator, so where the denominator is not positive the
+    two-port is active and U is taken as infinite. A reciprocal two-port
+    (S21 = S12) has U = 0.
+    """
+    s = _two_port(network)
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    determinant = s11 * s22 - s12 * s21
+    numerator = numpy.abs(s21 - s12) ** 2
+    denominator = (1 - numpy.abs(s11) ** 2 - numpy.abs(s22) ** 2 + numpy.abs(determinant) ** 2
+                   - 2 * (s21 * numpy.conj(s12)).real)
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        gain = numpy.where(denominator > 0, numerator / numpy.where(denominator > 0, denominator, 1), numpy.inf)
+    return numpy.where(numerator == 0, 0.0, gain)
+
+
+def wide_fail_points(frequencies, modes_k_u, above=WIDE_FROM_HZ):
+    """Points above `above` where any mode has K <= 1 while U >= 1, and the least K there.
+
+    modes_k_u holds one (K, U) pair of arrays for each mode, on frequencies.
+    """
+    frequencies = numpy.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0 or not numpy.all(numpy.isfinite(frequencies)):
+        raise SparamError("frequencies must be a finite, non-empty list")
+    wide = frequencies > above + EDGE_HZ
+    if not numpy.any(wide):
+        raise SparamError(f"sweep ends at {frequencies.max() / 1e9:.6g} GHz, no point above {above / 1e9:.6g} GHz "
+                          f"for the wide stability check")
+    failing = numpy.zeros(frequencies.size, dtype=bool)
+    least = math.inf
+    for k, u in modes_k_u:
+        k = numpy.asarray(k, dtype=float)
+        u = numpy.asarray(u, dtype=float)
+        if k.shape != frequencies.shape or u.shape != frequencies.shape:
+            raise SparamError(f"K and U have {k.shape} and {u.shape} points, the sweep {frequencies.shape}")
+        if numpy.any(numpy.isnan(k[wide])) or numpy.any(numpy.isnan(u[wide])):
+            raise SparamError("K or U is not a number above the range")
+        failing |= wide & (k <= 1) & (u >= 1)
+        least = min(least, float(numpy.min(k[wide])))
+    return int(numpy.count_nonzero(failing)), least
+
+
+def wide_figures(network):
+    """Stability figures of a four-port in PORTS order above the 1 to 80 GHz range, up to the sweep's top."""
+    differential, common = mixed_mode(network)
+    count, least = wide_fail_points(network.f, [(rollett_k(two_port), mason_u(two_port))
+                                                for two_port in (differential, common)])
+    return {"k_wide_fail_points": count, "k_wide_min": least, "wide_top_ghz": float(numpy.max(network.f) / 1e9)}
 
 
 def _window(frequencies, low, high, step, what):
