@@ -32,7 +32,8 @@ S-parameter bench
 
 ``benches/cascode_sp.sp`` has four 50 ohm ports at the cell's pins (port 1
 ``IN_P``, 2 ``OUT_P``, 3 ``IN_N``, 4 ``OUT_N``) behind 1 F blocks and 1 uH
-feeds, and sweeps 1 to 80 GHz in 1 GHz steps and 26 to 30 GHz in 50 MHz steps.
+feeds, and sweeps 1 to 80 GHz in 1 GHz steps, 26 to 30 GHz in 50 MHz steps and
+81 to 200 GHz in 1 GHz steps.
 scikit-rf converts the four-port to mixed mode (its ``se2gmm`` pairs adjacent
 ports, so the inputs and the outputs are put side by side first).
 
@@ -49,8 +50,16 @@ ports, so the inputs and the outputs are put side by side first).
      - least Rollett K and greatest abs delta of the differential two-port, 1 to 80 GHz
    * - ``k_cm_min``
      - least Rollett K of the common-mode two-port, 1 to 80 GHz
+   * - ``k_wide_fail_points``
+     - number of points above 80 GHz, up to the top of the sweep, where the differential or the common-mode two-port has K <= 1 while U >= 1
+   * - ``k_wide_min``
+     - least K of either two-port above 80 GHz, printed for information
+   * - ``wide_top_ghz``
+     - highest frequency of the sweep
    * - ``gain_tuned_db``
      - transducer gain at 28 GHz with an ideal output tank and an ideal lossless input match (``sp_tuned`` only)
+   * - ``gain_q15_db``
+     - the same gain with both inductors of the tuning at Q = 15 (``sp_tuned`` only)
    * - ``vref_v``, ``icc_ma``
      - reference base voltage and total collector current at the quiescent point
 
@@ -71,6 +80,51 @@ The tuned gain was compared once with a second simulation,
 elements (1275 pH tank, 147.8 fF and 904.0 pH match with the 0.3 pF block) in
 an ngspice ``.sp`` gave abs S21dd of 20.48 dB and abs S11dd of -25.1 dB at
 28 GHz, against the 20.49 dB that the tuning computed.
+
+The ``gain_q15_db`` figure repeats the tuning with a series resistance of
+omega L / Q in the tank inductor and in the match's series inductor, with
+Q = 15 at 28 GHz. The tank is sized so that R + jwL still cancels the output
+susceptance B, which needs wL (1 + 1/Q^2) = 1/B and leaves a conductance of
+B/Q beside the load. The series inductor is solved with its loss in place. A
+shunt C at the source brings the arm R + X/Q + j(X_in + X) to 50 ohm exactly
+when its magnitude squared equals 50 (R + X/Q), a quadratic in the inductor's
+reactance X whose larger root is taken. The tank and the match depend on each
+other through y12, so they are iterated until the source admittance moves by
+less than 1e-12 of itself, and a tuning that has not converged in 50 passes
+fails. The gain is that of the whole chain between 100 ohm terminations, so
+the power lost in the match counts against it.
+
+The lossy gain was compared once with a second simulation,
+``doc/runs/lossy_gain_check.sp``: the schematic at tt with the tuning's own
+elements (a side: 1136.5 pH and 13.33 ohm in the tank, 111.9 fF, 679.6 pH and
+7.97 ohm in the match) in an ngspice ``.sp`` gave abs S21dd of 16.290 dB and
+abs S11dd of -60.1 dB at 28 GHz, against the 16.291 dB that the tuning
+computed. The tank's resistance would drop about 40 mV of VCC, so the check
+couples the tank to ground through 1 F and keeps the bench's 1 uH feeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view at tt
+     - ``gain_tuned_db``
+     - ``gain_q15_db``
+   * - schematic
+     - 18.06 dB
+     - 16.29 dB
+   * - extracted
+     - 16.68 dB
+     - 13.42 dB
+
+Above 80 GHz the cell is judged on Mason's unilateral gain U as well as on K,
+computed from the S matrix as abs(S21 - S12)^2 / (1 - abs S11^2 - abs S22^2 +
+abs(delta)^2 - 2 Re(S21 S12*)). A two-port with U below 1 (0 dB) cannot give
+power gain in any lossless reciprocal embedding, so a point counts against
+the cell only where K <= 1 while U >= 1. Where the denominator is not
+positive, the two-port is active without bound and U is taken as infinite,
+so that point counts whenever K <= 1. The measurement fails if the sweep has
+no point above 80 GHz, and ``wide_top_ghz`` shows how far it reached. At tt
+the schematic and the extracted cell have no failing point up to 200 GHz,
+with ``k_wide_min`` of 5.40 and 3.34.
 
 Power bench
 -----------
@@ -112,8 +166,30 @@ secant step on each device's last two passes.
 
 The drive plan starts at -25, -10, -4 and 0 dBm of available power and adds
 3 dB steps, up to 6 levels, until the gain has compressed by at least 4 dB
-from the first level. Psat is the largest fundamental output of the sweep, and
-``pae_bo6_pct`` is interpolated at Psat - 6 dB.
+from the first level.
+
+Psat is the largest output reached up to 4 dB of gain compression against the
+first level (``compression_db`` in the plan). The output at exactly 4 dB is
+interpolated linearly in dB between the two levels where the compression first
+crosses it, and Psat is the larger of that output and every output before it.
+The figure therefore does not depend on where the sweep stops. On the
+extracted cascode at tt the output was still rising past the first level with
+4 dB of compression (13.50, 13.90, 14.12, 14.31 and 14.48 dBm at +3, +6, +8,
++10 and +12 dBm available). A rule on incremental gain is not used, because it
+would stop at the Doherty's dip, where the main saturates before the auxiliary
+takes over. ``pae_peak_pct`` is the largest PAE up to the same point, with the
+PAE at 4 dB interpolated on the same segment, and ``pae_bo6_pct`` is
+interpolated in output power at Psat - 6 dB on the levels up to that point.
+A run whose compression never reaches 4 dB fails with the largest compression
+that it reached.
+
+The HBT currents are the kit's device vectors ``@q.<path>.qnpn13g2[ie]`` and
+``[ic]``. In ngspice 45 the collector vector agreed with a 0 V source in the
+collector of an Nx = 4 device (6.883 mA). Every current is divided by its
+device's Nx, so the current figures are those of one emitter. The collector
+figures are taken at the first level at or past 4 dB of compression, because
+the largest output up to 4 dB is drawn on the segment that ends there. The
+emitter figures remain the largest over every level.
 
 Every FFT window holds an even number of periods, so that a line at f0/2 falls
 on a bin. The bench prints ``spur_dbc``, the largest output line away from the
@@ -138,15 +214,17 @@ PAE.
    * - figure
      - definition
    * - ``psat_dbm``
-     - largest fundamental output into 100 ohm differential
+     - largest fundamental output into 100 ohm differential up to 4 dB of gain compression
    * - ``pae_peak_pct``, ``pae_bo6_pct``
-     - largest PAE, and PAE at Psat - 6 dB
+     - largest PAE up to 4 dB of gain compression, and PAE at Psat - 6 dB
    * - ``gain_ss_db``
      - transducer gain at the first level
    * - ``vce_peak_v``
      - largest peak V_CE of any HBT; each HBT's peak V_CE, peak and DC emitter current are printed in a table beside BVceo (1.6 V) and BVcbo (4.8 V)
    * - ``emitter_peak_ma``, ``emitter_dc_ma``
-     - largest peak and DC current of one emitter
+     - largest peak and DC emitter current of one emitter over every level
+   * - ``collector_peak_ma``, ``collector_dc_ma``
+     - largest peak and DC collector current of one emitter at the first level at or past 4 dB of compression
    * - ``spur_dbc``, ``pdc_check_pct``
      - see above
    * - ``bench_cpu_s``, ``bench_runs``
