@@ -175,9 +175,11 @@ crosses it, and Psat is the larger of that output and every output before it.
 The figure therefore does not depend on where the sweep stops. On the
 extracted cascode at tt the output was still rising past the first level with
 4 dB of compression (13.50, 13.90, 14.12, 14.31 and 14.48 dBm at +3, +6, +8,
-+10 and +12 dBm available). A rule on incremental gain is not used, because it
-would stop at the Doherty's dip, where the main saturates before the auxiliary
-takes over. ``pae_peak_pct`` is the largest PAE up to the same point, with the
++10 and +12 dBm available). On the schematic at tt the compression crosses
+4 dB at -0.88 dBm available, between the levels at -4 and 0 dBm, which gives a
+Psat of 12.96 dBm where the largest output of the sweep was 13.17 dBm. A rule
+on incremental gain is not used, because it would stop at the Doherty's dip,
+where the main saturates before the auxiliary takes over. ``pae_peak_pct`` is the largest PAE up to the same point, with the
 PAE at 4 dB interpolated on the same segment, and ``pae_bo6_pct`` is
 interpolated in output power at Psat - 6 dB on the levels up to that point.
 A run whose compression never reaches 4 dB fails with the largest compression
