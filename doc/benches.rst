@@ -51,7 +51,7 @@ ports, so the inputs and the outputs are put side by side first).
    * - ``k_cm_min``
      - least Rollett K of the common-mode two-port, 1 to 80 GHz
    * - ``k_wide_fail_points``
-     - number of points above 80 GHz, up to the top of the sweep, where the differential or the common-mode two-port has K <= 1 while U >= 1
+     - number of points above 80 GHz, up to the top of the sweep, where the differential or the common-mode two-port has K <= 1 or abs delta >= 1 while U >= 1 or is not passive
    * - ``k_wide_min``
      - least K of either two-port above 80 GHz, printed for information
    * - ``wide_top_ghz``
@@ -115,14 +115,18 @@ couples the tank to ground through 1 F and keeps the bench's 1 uH feeds.
      - 16.68 dB
      - 13.42 dB
 
-Above 80 GHz the cell is judged on Mason's unilateral gain U as well as on K,
-computed from the S matrix as abs(S21 - S12)^2 / (1 - abs S11^2 - abs S22^2 +
-abs(delta)^2 - 2 Re(S21 S12*)). A two-port with U below 1 (0 dB) cannot give
-power gain in any lossless reciprocal embedding, so a point counts against
-the cell only where K <= 1 while U >= 1. Where the denominator is not
-positive, the two-port is active without bound and U is taken as infinite,
-so that point counts whenever K <= 1. The measurement fails if the sweep has
-no point above 80 GHz, and ``wide_top_ghz`` shows how far it reached. At tt
+Above 80 GHz the cell is judged on Mason's unilateral gain U as well as on K
+and delta, with U computed from the S matrix as abs(S21 - S12)^2 / (1 -
+abs S11^2 - abs S22^2 + abs(delta)^2 - 2 Re(S21 S12*)). A point counts against
+the cell where the two-port is not unconditionally stable (K <= 1 or abs
+delta >= 1) while U >= 1. A passive two-port (no negative eigenvalue of I -
+S^H S) with U below 1 cannot give power gain in any lossless reciprocal
+embedding, so only such a point is excused. A two-port that is not passive
+has U taken as infinite, because the formula can return a U below 1 for a
+two-port with abs S11 above 1 (K = 17.9 and abs delta = 1.435 in a case of
+the design review). Where the denominator is not positive, U is infinite as
+well. The measurement fails if the sweep has no point above 80 GHz, and
+``wide_top_ghz`` shows how far it reached. At tt
 the schematic and the extracted cell have no failing point up to 200 GHz,
 with ``k_wide_min`` of 5.40 and 3.34.
 

@@ -557,3 +557,43 @@ def test_command_fails_without_the_wide_sweep(tmp_path):
     assert result.returncode == 1
     assert "no point above 80 GHz" in result.stderr
     assert " = " not in result.stdout
+
+
+@pytest.mark.parametrize("d, counted", [(1.0 - 1e-9, False), (1.0, True), (1.0 + 1e-9, True)])
+@pytest.mark.parametrize("mode", [0, 1])
+def test_wide_delta_limit_in_each_mode(d, counted, mode):
+    modes = [stable() + (numpy.full(WIDE.size, 0.2),), stable() + (numpy.full(WIDE.size, 0.2),)]
+    modes[mode] = (numpy.full(WIDE.size, 3.0), numpy.array([0.5, 0.5, 0.5, 5.0, 0.5]),
+                   numpy.array([0.2, 0.2, 0.2, d, 0.2]))
+    count, _ = sparams.wide_fail_points(WIDE, modes)
+    assert count == (1 if counted else 0)
+
+
+def test_wide_delta_with_a_passive_point_is_not_counted():
+    modes = [(numpy.full(WIDE.size, 3.0), numpy.full(WIDE.size, 0.5), numpy.full(WIDE.size, 1.5)), stable()]
+    assert sparams.wide_fail_points(WIDE, modes) == (0, 3.0)
+
+
+def test_wide_figures_count_large_k_with_large_delta():
+    # abs S11 = abs S22 = 1.2 gives K = 17.9 and abs delta = 1.435: unstable although K > 1
+    frequencies = grid(90 * GHZ, 150 * GHZ)
+    differential = two_port(frequencies)
+    differential[at(frequencies, 150 * GHZ)] = [[1.2, 0.01], [0.2, 1.2]]
+    values = sparams.wide_figures(from_modes(frequencies, differential, two_port(frequencies)))
+    s = numpy.array([[1.2, 0.01], [0.2, 1.2]])
+    k = (1 - 1.44 - 1.44 + abs(numpy.linalg.det(s)) ** 2) / (2 * 0.01 * 0.2)
+    assert k > 1 and abs(numpy.linalg.det(s)) > 1
+    assert values["k_wide_fail_points"] == 1
+
+
+def test_wide_check_refuses_delta_of_another_length():
+    with pytest.raises(sparams.SparamError, match="delta"):
+        sparams.wide_fail_points(WIDE, [stable() + (numpy.full(3, 0.2),)])
+
+
+def test_passive_two_ports():
+    frequencies = grid()
+    assert sparams.passive(attenuator(frequencies, 0.5)).all()
+    assert sparams.passive(line(frequencies, 70.0, 1e-3)).all()
+    assert not sparams.passive(numpy.array([[1.2, 0.01], [0.2, 1.2]])).any()
+    assert not sparams.passive(numpy.array([[0.1, 0.0], [2.0, 0.1]])).any()

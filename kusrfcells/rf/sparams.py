@@ -169,10 +169,19 @@ def mason_u(network):
     return numpy.where(numerator == 0, 0.0, gain)
 
 
-def wide_fail_points(frequencies, modes_k_u, above=WIDE_FROM_HZ):
-    """Points above `above` where any mode has K <= 1 while U >= 1, and the least K there.
+def passive(network, tolerance=1e-9):
+    """True where I - S^H S has no negative eigenvalue, so the two-port cannot deliver power."""
+    s = _two_port(network)
+    hermitian = numpy.eye(2) - numpy.conj(numpy.transpose(s, (0, 2, 1))) @ s
+    return numpy.linalg.eigvalsh(hermitian).min(axis=1) >= -tolerance
 
-    modes_k_u holds one (K, U) pair of arrays for each mode, on frequencies.
+
+def wide_fail_points(frequencies, modes_k_u, above=WIDE_FROM_HZ):
+    """Points above `above` where any mode is not unconditionally stable while U >= 1, and the least K there.
+
+    modes_k_u holds one (K, U) or (K, U, delta) group of arrays for each mode,
+    on frequencies. With delta given, abs delta >= 1 fails a point as K <= 1
+    does, because a two-port with K > 1 and abs delta > 1 is still unstable.
     """
     frequencies = numpy.asarray(frequencies, dtype=float)
     if frequencies.ndim != 1 or frequencies.size == 0 or not numpy.all(numpy.isfinite(frequencies)):
@@ -183,14 +192,17 @@ def wide_fail_points(frequencies, modes_k_u, above=WIDE_FROM_HZ):
                           f"for the wide stability check")
     failing = numpy.zeros(frequencies.size, dtype=bool)
     least = math.inf
-    for k, u in modes_k_u:
+    for group in modes_k_u:
+        k, u, *rest = group
         k = numpy.asarray(k, dtype=float)
         u = numpy.asarray(u, dtype=float)
-        if k.shape != frequencies.shape or u.shape != frequencies.shape:
-            raise SparamError(f"K and U have {k.shape} and {u.shape} points, the sweep {frequencies.shape}")
-        if numpy.any(numpy.isnan(k[wide])) or numpy.any(numpy.isnan(u[wide])):
-            raise SparamError("K or U is not a number above the range")
-        failing |= wide & (k <= 1) & (u >= 1)
+        d = numpy.asarray(rest[0], dtype=float) if rest else numpy.zeros_like(k)
+        if k.shape != frequencies.shape or u.shape != frequencies.shape or d.shape != frequencies.shape:
+            raise SparamError(f"K, U and delta have {k.shape}, {u.shape} and {d.shape} points, "
+                              f"the sweep {frequencies.shape}")
+        if numpy.any(numpy.isnan(k[wide])) or numpy.any(numpy.isnan(u[wide])) or numpy.any(numpy.isnan(d[wide])):
+            raise SparamError("K, U or delta is not a number above the range")
+        failing |= wide & ((k <= 1) | (d >= 1)) & (u >= 1)
         least = min(least, float(numpy.min(k[wide])))
     return int(numpy.count_nonzero(failing)), least
 
@@ -198,8 +210,10 @@ def wide_fail_points(frequencies, modes_k_u, above=WIDE_FROM_HZ):
 def wide_figures(network):
     """Stability figures of a four-port in PORTS order above the 1 to 80 GHz range, up to the sweep's top."""
     differential, common = mixed_mode(network)
-    count, least = wide_fail_points(network.f, [(rollett_k(two_port), mason_u(two_port))
-                                                for two_port in (differential, common)])
+    # U below 1 excuses a point only where the two-port is passive; abs S11 > 1 can leave U below 1
+    groups = [(rollett_k(two_port), numpy.where(passive(two_port), mason_u(two_port), numpy.inf), delta(two_port))
+              for two_port in (differential, common)]
+    count, least = wide_fail_points(network.f, groups)
     return {"k_wide_fail_points": count, "k_wide_min": least, "wide_top_ghz": float(numpy.max(network.f) / 1e9)}
 
 
