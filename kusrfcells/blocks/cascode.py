@@ -4,8 +4,10 @@ from dataclasses import dataclass
 
 from ..devices import Schematic, cmim, npn13g2, rppd
 from ..primitives.hbt_array import HbtArray
+from ..primitives.strip import DeviceStrip
 
 PORTS = ["IN_P", "IN_N", "OUT_P", "OUT_N", "VCB", "VSS"]
+BIAS_PORTS = ["VCC", "IREF", "VBB", "VCB", "VSS"]
 
 
 @dataclass
@@ -25,6 +27,9 @@ class CascodeMain:
     output_r_w: float = 6.0
     output_r_l: float = 11.27
     output_c_size: float = 18.25
+    # optional bias strip below the array; its VCB drives the common-base bases
+    bias: tuple = ()
+    bias_currents: dict = None
 
     def __post_init__(self):
         if not isinstance(self.emitters_per_side, int) or self.emitters_per_side < 2 or self.emitters_per_side % 2:
@@ -36,8 +41,19 @@ class CascodeMain:
         self.array = HbtArray(name=self.name + "_ce", quads_per_row=self.emitters_per_side // 2, rows=1,
                               ballast_w=self.ballast_w, ballast_l=self.ballast_l,
                               base_w=self.base_w, base_l=self.base_l, emitter="VSS")
+        self.strip = None
+        if self.bias:
+            self.strip = DeviceStrip(name=self.name + "_bias", devices=list(self.bias), ports=BIAS_PORTS,
+                                     currents=dict(self.bias_currents or {}))
 
-    ports = PORTS
+    @property
+    def ports(self):
+        if self.strip is None:
+            return PORTS
+        return ["IN_P", "IN_N", "OUT_P", "OUT_N", "VCC", "IREF", "VBB", "VSS"]
+
+    def bias_net(self, net):
+        return net if net in BIAS_PORTS else "BIAS_" + net
 
     # common-emitter nets in the cell: A is the P side
     NETS = {"CA": "CE_P", "CB": "CE_N", "BA": "IN_P", "BB": "IN_N", "VSS": "VSS"}
@@ -54,6 +70,9 @@ class CascodeMain:
         for side in ("P", "N"):
             devices.append(rppd(f"ROUT{side}", "OUT_" + side, "ORC_" + side, "VSS", self.output_r_w, self.output_r_l))
             devices.append(cmim(f"COUT{side}", "ORC_" + side, "VSS", self.output_c_size, self.output_c_size))
+        if self.strip is not None:
+            nets = {net: self.bias_net(net) for net in self.strip.nets()}
+            devices += [device.renamed("BIAS", nets) for device in self.strip.devices]
         return Schematic(self.name, self.ports, devices)
 
     def draw(self, canvas, kit):

@@ -1,5 +1,7 @@
 """Layout of CascodeMain (runs inside KLayout)."""
 
+import pya
+
 from .. import tech
 from ..draw import Box, Canvas
 from ..primitives.hbt_array_layout import contacted_ring
@@ -10,6 +12,10 @@ MIM_MARGIN = 0.6
 COLLECTOR_LIFT_CLEAR = 0.3
 COLLECTOR_LANDING = 0.7
 NEUTRAL_GAP = 10.0
+STRIP_GAP = 2.0
+RISER_WIDTH = 1.0
+RISER_SPACE = 1.0
+JOIN_WIDTH = 2.0
 
 
 def draw_cascode(spec, canvas, kit):
@@ -91,6 +97,10 @@ def draw_cascode(spec, canvas, kit):
         top = max(top, draw_output_rc(spec, canvas, kit, side, outputs["OUT_" + side], centre,
                                       y + outer.y2, y + inner.y2, y + outer.y2 + 0.2))
 
+    outline = Box(array["outline"].x1, array["outline"].y1, array["outline"].x2, top + 0.2)
+    if spec.strip is not None:
+        return draw_biased(spec, canvas, kit, array, vcb, outputs, outline)
+
     ports = {
         "IN_P": array["ports"]["BA"],
         "IN_N": array["ports"]["BB"],
@@ -99,8 +109,70 @@ def draw_cascode(spec, canvas, kit):
         "VCB": ("Metal3", vcb),
         "VSS": array["ports"]["VSS"],
     }
-    outline = Box(array["outline"].x1, array["outline"].y1, array["outline"].x2, top + 0.2)
     return {"ports": ports, "outline": outline}
+
+
+def draw_biased(spec, canvas, kit, array, vcb, outputs, outline):
+    """The bias strip under the array: VSS up to the lower rail, VCB up the left side to the bases' bar."""
+    child = canvas.layout.create_cell(spec.strip.name)
+    strip = spec.strip.draw(Canvas(canvas.layout, child), kit)
+    rail = array["rail_low"]
+    dx = outline.x1 - strip["outline"].x1
+    dy = rail.y1 - STRIP_GAP - strip["outline"].y2
+    canvas.place(child, dx, dy)
+    tracks = {net: box.moved(dx, dy) for net, box in strip["tracks"].items()}
+
+    # VSS track up to the lower rail on Metal3, where the rail has no cuts of its own
+    vss = tracks["VSS"]
+    joins = 0
+    x = vss.x1 + 1.0
+    while x + JOIN_WIDTH <= min(vss.x2, rail.x2) - 1.0:
+        pad = Box(x, rail.y1 + 0.1, x + JOIN_WIDTH, rail.y2 - 0.1)
+        if not occupied(canvas, ("Via1", "Via2", "Metal2", "Metal3"), pad.grown(0.3)):
+            canvas.stack("Metal1", "Metal3", pad)
+            canvas.rect("Metal3", Box(x, vss.y1, x + JOIN_WIDTH, pad.y2))
+            joins += 1
+            x += JOIN_WIDTH + 4.0
+        else:
+            x += 0.5
+    if not joins:
+        raise ValueError(f"{spec.name}: no room on the lower rail to join the bias strip's VSS")
+
+    # VCB riser on Metal4 left of the array, from the strip's track to the bases' Metal3 bar
+    track = tracks["VCB"]
+    riser = Box(outline.x1 - RISER_SPACE - RISER_WIDTH, track.y1, outline.x1 - RISER_SPACE, vcb.y2)
+    canvas.rect("Metal4", riser)
+    canvas.rect("Metal3", Box(riser.x1, track.y1, track.x1 + 1.0, track.y2))
+    canvas.via("Metal3", "Metal4", Box(riser.x1, track.y1, riser.x2, track.y2))
+    canvas.rect("Metal3", Box(riser.x1, vcb.y1, vcb.x1 + 1.0, vcb.y2))
+    canvas.via("Metal3", "Metal4", Box(riser.x1, vcb.y1, riser.x2, vcb.y2))
+    canvas.label("Metal3", "VCB", vcb.cx, vcb.cy)
+
+    # supply and reference tracks out to the cell's left edge
+    left = riser.x1 - 0.5
+    ports = {
+        "IN_P": array["ports"]["BA"],
+        "IN_N": array["ports"]["BB"],
+        "OUT_P": ("Metal4", outputs["OUT_P"]),
+        "OUT_N": ("Metal4", outputs["OUT_N"]),
+        "VSS": array["ports"]["VSS"],
+    }
+    for net in ("VCC", "IREF", "VBB"):
+        box = tracks[net]
+        canvas.rect("Metal3", Box(left, box.y1, box.x1 + 1.0, box.y2))
+        ports[net] = ("Metal3", Box(left, box.y1, left + 1.0, box.y2))
+    bottom = strip["outline"].y1 + dy
+    return {"ports": ports, "outline": Box(left, bottom, outline.x2, outline.y2)}
+
+
+def occupied(canvas, layers, box):
+    """True when the cell or its children hold a shape on any of the layers within box."""
+    search = canvas._ibox(box)
+    for name in layers:
+        region = pya.Region(canvas.cell.begin_shapes_rec_touching(canvas._index(name), pya.Box(search)))
+        if not (region & pya.Region(search)).is_empty():
+            return True
+    return False
 
 
 def place_mim(canvas, kit, width, length, x1, y1):
