@@ -114,6 +114,48 @@ not been traced. A common-mode loss that leaves the differential mode alone
 (a resistor in the common path of the base feeds, or the centre-tapped VCC
 feed of the Doherty combiner) is the next thing to try.
 
+Loop inductance
+---------------
+
+The extraction holds no inductance, so the loops of the cell were estimated
+by hand from the drawn geometry with partial self and mutual inductances
+along the real return path (``loops.py`` in the stability run folder, for
+the P half; the N half is its mirror). The collector path from the
+common-emitter tracks to the common-base emitters was the largest: the side A
+and side B tracks run up to 64 um on 0.5 um Metal3 to the side straps. Metal4
+risers from the tracks straight up to the common-base finger stacks were
+added where they clear the bypass ties and the ``VCB`` lines (five on side A,
+four on side B), which cuts that loop from about 26 to about 7 pH a side.
+
+.. list-table:: Loop estimates
+   :header-rows: 1
+
+   * - loop
+     - estimate
+     - netlist element
+   * - bypass, each capacitor (risers, strap, plates, ties to the upper rail)
+     - 2.1 pH
+     - in series with each bypass
+   * - emitter bus and Metal1 columns to the rails, both halves
+     - 10.4 pH
+     - from the ballasts' common node to ``VSS``
+   * - collector path, each side, before the risers
+     - 25.6 pH
+     - between the common-emitter collectors and the common-base emitters
+   * - collector path, each side, with the risers
+     - 6.8 pH
+     - same
+   * - one emitter's trunk and share of the bus
+     - 1.4 to 3 pH
+     - in series with each ballast
+
+With every estimate in the extracted netlist, differential K from 1 to
+80 GHz at 2 mA an emitter was 0.13 at tt and -0.36 at ff_cold before the
+risers, and 0.64 and 0.48 with them. The risers alone therefore do not hold
+K above 1 at the estimate, and the wire resistance of the same paths (about
+0.7 ohm a side with the risers, from the kit's sheet resistances) was left
+out of these runs.
+
 Power into R_L
 --------------
 

@@ -1,5 +1,7 @@
 """Layout of CascodeMain (runs inside KLayout)."""
 
+import pya
+
 from .. import tech
 from ..draw import Box, Canvas
 from ..primitives.hbt_array_layout import contacted_ring
@@ -86,6 +88,23 @@ def draw_cascode(spec, canvas, kit):
 
     draw_bypass(spec, canvas, kit, array, bars, centre)
     draw_neutralisation(spec, canvas, kit, array, centre)
+
+    # collector risers: Metal4 from each side's tracks straight up to the finger stacks, where
+    # they clear the bypass ties and the VCB lines. Through the side strap alone the collector
+    # path was about 26 pH a side, which took differential K below 1 at 1 and 2 mA an emitter.
+    taken = pya.Region(canvas.cell.begin_shapes_rec(canvas._index("Metal4")))
+    space = tech.rule("Mn.b") + 0.04
+    for group, tracks in ((placed[:half], array["tracks"]["CA"]), (placed[half:], array["tracks"]["CB"])):
+        low = min(track.y1 for track in tracks)
+        for x in group:
+            for finger in fingers:
+                riser = free_riser(canvas, taken, x + finger, low, y - PAD_HALF - 0.3, space)
+                if riser is None:
+                    continue
+                canvas.rect("Metal4", Box(riser.x1, low, riser.x2, y + PAD_HALF))
+                for track in tracks:
+                    canvas.via("Metal3", "Metal4", Box(riser.x1, track.y1, riser.x2, track.y2))
+
     top = y + outer.y2
     for side, group in (("P", placed[:half]), ("N", placed[half:])):
         top = max(top, draw_output_rc(spec, canvas, kit, side, outputs["OUT_" + side], centre,
@@ -101,6 +120,17 @@ def draw_cascode(spec, canvas, kit):
     }
     outline = Box(array["outline"].x1, array["outline"].y1, array["outline"].x2, top + 0.2)
     return {"ports": ports, "outline": outline}
+
+
+def free_riser(canvas, taken, centre, y1, y2, space):
+    """The widest span of 0.6 to 1 um inside the finger's pad that keeps space from every other Metal4."""
+    for width in (1.0, 0.8, 0.6):
+        for step in range(int(round((1.0 - width) / 0.05)) + 1):
+            x1 = tech.snap(centre - PAD_HALF + step * 0.05)
+            box = Box(x1, y1, x1 + width, y2)
+            if (pya.Region(canvas._ibox(box)).sized(round(space / canvas.dbu)) & taken).is_empty():
+                return box
+    return None
 
 
 def place_mim(canvas, kit, width, length, x1, y1):
