@@ -1,6 +1,6 @@
 import pytest
 
-from kusrfcells.rf.dc_bench import deck, read_currents, spread
+from kusrfcells.rf.dc_bench import array_emitters, deck, read_currents, spread
 from kusrfcells.rf.power_bench import BenchError, Hbt
 
 from conftest import ROOT
@@ -47,3 +47,16 @@ def test_deck_keeps_the_sp_circuit_and_drops_its_analyses(tmp_path):
     with pytest.raises(BenchError, match="no .control block"):
         (tmp_path / "bare.sp").write_text("title\nR1 a 0 1\n.end\n")
         deck(tmp_path / "bare.sp", tmp_path / "h", tmp_path / "n", hbts)
+
+
+def test_array_emitters_leave_the_bias_devices_out():
+    hbts = [Hbt("xq1", "ce_p", "b", "e1", 1), Hbt("xqref", "nr", "br", "er", 1), Hbt("xq2", "ce_n", "b", "e2", 1),
+            Hbt("xqcb", "out_p", "vcb", "ce_p", 5)]
+    assert [hbt.name for hbt in array_emitters(hbts, ["CE_P", "CE_N"])] == ["xq1", "xq2"]
+    assert [hbt.name for hbt in array_emitters(hbts, ["CE_N"])] == ["xq2"]
+
+
+def test_array_emitters_fail_on_an_empty_net():
+    hbts = [Hbt("xq1", "ce_p", "b", "e1", 1), Hbt("xqcb", "ce_n", "vcb", "x", 5)]
+    with pytest.raises(BenchError, match="collector net ce_n"):
+        array_emitters(hbts, ["CE_P", "CE_N"])

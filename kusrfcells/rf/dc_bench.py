@@ -54,20 +54,29 @@ def spread(groups):
     return worst
 
 
+def array_emitters(hbts, collectors):
+    """The single-emitter devices on the named collector nets; a net with none fails."""
+    wanted = [net.lower() for net in collectors]
+    chosen = [hbt for hbt in hbts if hbt.nx == 1 and hbt.collector in wanted]
+    empty = [net for net in wanted if not any(hbt.collector == net for hbt in chosen)]
+    if empty:
+        raise BenchError(f"no single-emitter npn13G2 on collector net {', '.join(empty)}")
+    return chosen
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("cell")
     parser.add_argument("sp_deck")
+    parser.add_argument("--collectors", nargs="+", required=True, help="collector nets of the array's emitters")
     add_signoff_options(parser)
     args = parser.parse_args(argv)
     if missing_signoff_option(args, "dc bench"):
         return 2
     try:
         _, hbts = read_hbts(args.netlist, args.cell)
-        # one emitter a device: the Nx = 1 common-emitter devices, grouped by the collector net they share
-        emitters = [hbt for hbt in hbts if hbt.nx == 1]
-        if not emitters:
-            raise BenchError(f"{args.cell} has no single-emitter npn13G2")
+        # bias devices sit on other collector nets and stay out of the spread
+        emitters = array_emitters(hbts, args.collectors)
         text, probes = deck(args.sp_deck, args.header, args.netlist, emitters)
         log, _ = ngspice_run(Path(args.folder) / "dc", text)
         currents = read_currents(log, probes)
