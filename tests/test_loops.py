@@ -171,9 +171,7 @@ def test_garbled_table(tmp_path):
 
 
 def test_committed_table_fits_the_extracted_cell():
-    extracted = ROOT / "build" / "extracted" / "cascode_main.spice"
-    if not extracted.is_file():
-        pytest.fail(f"{extracted} is missing; run 'signoff extract signoff/cascode.toml cascode_main' first")
+    extracted = CASES / "loops_cascode_main_extracted.spice"
     cell, found, couplings = loops.read_table(ROOT / "benches" / "loops" / "cascode_main.json")
     text = loops.insert(extracted.read_text(), cell, found, couplings, 1.0)
     names = elements(text)

@@ -156,6 +156,140 @@ K above 1 at the estimate, and the wire resistance of the same paths (about
 0.7 ohm a side with the risers, from the kit's sheet resistances) was left
 out of these runs.
 
+Loop bench
+----------
+
+The estimates above are held in ``benches/loops/cascode_main.json`` and
+inserted into signoff's extracted netlist by ``kusrfcells.rf.loops``. Each
+loop splits one net: the selected device terminals move to a new node, and a
+series L and R join it back. The elements are ideal bench stand-ins for
+wiring that the extraction does not see, and are never part of the cell. The
+command bench ``kusrfcells.rf.loop_bench`` runs the sp deck on that netlist
+at the scale in ``$SIGNOFF_LOOP_SCALE`` and prints the sp figures with a
+``loops_`` prefix. The scale multiplies L only. R comes from the kit's sheet
+resistances and the drawn widths, which are far better known than the
+return path that sets L, so it is kept at its estimate.
+
+.. list-table:: Loop table (per element)
+   :header-rows: 1
+
+   * - loop
+     - net split
+     - far side
+     - L, pH
+     - R, ohm
+   * - ``bypass`` (one per capacitor)
+     - ``VSS``
+     - ``cap_cmim`` 27.3 x 23.4 um, ``minus``
+     - 2.07
+     - 0.008
+   * - ``vss_return``
+     - ``VSS`` (far node ``vss_bus``)
+     - ballast ``rppd`` 4 x 0.5 um, either end
+     - 10.35
+     - 1.73
+   * - ``trunk`` (one per ballast)
+     - ``vss_bus``
+     - ballast ``rppd``, either end
+     - 1.45
+     - 0.53
+   * - ``collector_p``, ``collector_n``
+     - ``ce_p``, ``ce_n``
+     - ``npn13g2`` Nx = 5, ``e``
+     - 6.84
+     - 0.70
+
+Each collector loop couples to ``vss_return`` with k = -0.053. The shared
+element carries both halves' return current, so its L and R are half the
+20.7 pH and 3.46 ohm of one half. The trunk R was computed for this table
+with the study's own resistance formula.
+
+Note that the wire resistance moves the bias: with the loops at 1x the
+estimate, ``iref_ce = 2m`` gives 27.8 mA of supply current at tt against
+37.5 mA without them, because 1.73 ohm of shared return lifts every emitter
+by about 48 mV. The loop rows at 2 mA are therefore taken near 1.4 mA an
+emitter.
+
+Loop rows
+~~~~~~~~~
+
+.. list-table:: ``signoff run signoff/cascode.toml``, extracted cell with the risers
+   :header-rows: 1
+
+   * - row
+     - tt (0.5x / 2x)
+     - ss_hot (0.5x / 2x)
+     - ff_cold (0.5x / 2x)
+   * - differential K, quiescent
+     - 5.96 / 5.00
+     - 6.64 / 6.04
+     - 5.03 / 3.49
+   * - common-mode K, quiescent
+     - 3.87 / 2.55
+     - 4.29 / 3.58
+     - 3.35 / 2.13
+   * - differential K, ``iref_ce = 2m``
+     - 1.45 / 0.73
+     - 1.95 / 1.27
+     - 1.33 / 0.25
+   * - common-mode K, ``iref_ce = 2m``
+     - 1.80 / 0.86
+     - 2.03 / 1.01
+     - 1.79 / 0.93
+   * - gain with Q = 15 inductors, quiescent, dB
+     - 12.22 / 12.60
+     - 9.59 / 9.91
+     - 15.06 / 15.51
+
+Collector cure
+~~~~~~~~~~~~~~
+
+Cures were tried on the extracted cell with the loops at 0.5, 1 and 2 times
+the estimate, at the three corners and 0.3, 1 and 2 mA an emitter (27 runs
+each), with the cure drawn from kit devices (rppd sized from its 260 ohm
+sheet and 35 ohm um heads, cap_cmim at 1.5 fF/um2).
+
+.. list-table:: Least K over the bracket and gain at the quiescent point
+   :header-rows: 1
+
+   * - cure, each side
+     - least differential K
+     - least common-mode K
+     - Q = 15 gain, tt / ss_hot at 1x, dB
+   * - none
+     - 0.25
+     - 0.86
+     - 12.35 / 9.69
+   * - snubber ``CE`` to ``VSS``, 20 ohm, 0.05 pF
+     - 0.75
+     - 1.09
+     - 11.76 / 8.88
+   * - snubber, 20 ohm, 0.1 pF
+     - 1.35
+     - 1.83
+     - 11.02 / 7.94
+   * - snubber, 10 ohm, 0.1 pF
+     - 1.13
+     - 1.53
+     - 11.14 / 8.06
+   * - snubber, 20 ohm, 0.2 pF
+     - 2.23
+     - 2.78
+     - 9.75 / 6.55
+   * - rppd of 5 ohm between ``CE`` and the common-base emitters
+     - 1.91
+     - 1.54
+     - 11.46 / 8.78
+
+A snubber at the common-base emitters, beyond the loop, damps less than one
+at the common-emitter collectors (least differential K 0.42 to 0.73 at 2 mA,
+ff_cold, 2x). Every cure that holds K above 1 over the bracket costs about
+1 dB of small-signal gain at the quiescent point, where the common-base
+emitters present near 9 ohm a side, and pushes the ideal-match gain at
+ss_hot below 12 dB. None was therefore added to the cell. The cure that
+costs nothing at 28 GHz is a shorter collector loop: the study found that
+about 2.5 pH a side holds the bracket.
+
 Power into R_L
 --------------
 
