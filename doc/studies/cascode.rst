@@ -281,6 +281,25 @@ sheet and 35 ohm um heads, cap_cmim at 1.5 fF/um2).
      - 1.54
      - 11.46 / 8.78
 
+The power bench was run on the extracted cell with the loops at 1x, by
+calling ``kusrfcells.rf.power_bench`` with signoff's headers.
+
+.. list-table:: Power bench, loops at 1x
+   :header-rows: 1
+
+   * - cure
+     - Psat tt / ss_hot, dBm
+     - peak PAE tt / ss_hot, %
+   * - none
+     - 12.18 / 11.71
+     - 20.9 / 18.9
+   * - snubber, 20 ohm, 0.1 pF
+     - 12.10 / 11.56
+     - 19.2 / 16.6
+
+The loops alone cost about 0.8 dB of Psat at tt against the plain extracted
+cell (13.02 dBm), mostly through the bias shift of the return resistance.
+
 A snubber at the common-base emitters, beyond the loop, damps less than one
 at the common-emitter collectors (least differential K 0.42 to 0.73 at 2 mA,
 ff_cold, 2x). Every cure that holds K above 1 over the bracket costs about
