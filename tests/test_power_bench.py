@@ -91,7 +91,7 @@ def test_command_needs_the_signoff_environment(monkeypatch, capsys):
         monkeypatch.delenv(variable, raising=False)
     assert power_bench.main([str(ROOT / "benches" / "plans" / "cascode_main.json")]) == 2
     assert "SIGNOFF_HEADER unset" in capsys.readouterr().err
-    assert dc_bench.main(["cascode_main", "benches/cascode_sp.sp", "--header", "h", "--netlist", "n"]) == 2
+    assert dc_bench.main(["cascode_main", "benches/cascode_sp.sp", "--collectors", "CE_P", "--header", "h", "--netlist", "n"]) == 2
     assert "no folder (SIGNOFF_DIR unset)" in capsys.readouterr().err
 
 
