@@ -1,5 +1,6 @@
-* power bench circuit around cascode_main; vref, ltank, lmatch and cmatch come from the sp deck
-XDUT in_p in_n out_p out_n vcb 0 cascode_main
+* power bench circuit around cascode_main; ltank, lmatch and cmatch come from the sp deck
+.param iref_ce = 0.3m
+XDUT in_p in_n out_p out_n vcc iref vbb 0 cascode_main
 
 * drive through the ideal input match
 VSP src_p 0 dc 0 sin(0 {amp/2} {f0})
@@ -13,15 +14,10 @@ LMN drv_n blk_n {lmatch}
 CBP blk_p in_p {cblock}
 CBN blk_n in_n {cblock}
 
-* bias: the base voltage that the sp deck's reference emitter takes at this corner, held stiff
-* a reference fed by a current source let the bases sag under drive and settle over 40 periods
-VREF ref 0 {vref}
-LBP ref in_p 2n
-LBN ref in_n 2n
-* common-base bases through 100 ohm, about the bias stack's output resistance,
-* so the cell's own bypass grounds them at RF
-VCB vcbs 0 1.7
-RCBF vcbs vcb 100
+* bias: an ideal reference current from VCC, and ideal 2 nH chokes from VBB to the bases
+IREF vcc iref {iref_ce}
+LBP vbb in_p 2n
+LBN vbb in_n 2n
 
 * tank inductors feed VCC; the output DC blocks hold VCC at every drive, so they never recharge
 VCC vcc 0 {vdd}

@@ -1,8 +1,8 @@
 cascode_main small-signal S-parameters, 50 ohm a side at the cell's pins
 
-XDUT in_p in_n out_p out_n vcb 0 cascode_main
+XDUT in_p in_n out_p out_n vcc iref vbb 0 cascode_main
 
-* reference current, about one emitter's quiescent current
+* reference current into the cell's own bias, about one emitter's quiescent current
 .param iref_ce = 0.3m
 
 * ports
@@ -15,16 +15,10 @@ CB2 port2 out_p 1
 CB3 port3 in_n 1
 CB4 port4 out_n 1
 
-* bias: a reference emitter with the cell's ballast, fed 0.3 mA, through 2 nH feeds
-IREF 0 ref {iref_ce}
-XQREF ref ref eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XRREF eref 0 0 rppd w=4u l=0.5u m=1 b=0
-LBP ref in_p 2n
-LBN ref in_n 2n
-* common-base bases through 100 ohm, about the bias stack's output resistance,
-* so the cell's own bypass grounds them at RF
-VCB vcbs 0 1.7
-RCBF vcbs vcb 100
+* bias: an ideal reference current from VCC, and ideal 2 nH chokes from VBB to the bases
+IREF vcc iref {iref_ce}
+LBP vbb in_p 2n
+LBN vbb in_n 2n
 
 * collector feeds
 VCC vcc 0 {vdd}
@@ -38,9 +32,11 @@ set wr_singlescale
 
 op
 let icc = -i(VCC)*1e3
-let vref = v(ref)
+let vref = v(vbb)
+let vcb = v(xdut.vcb)
 echo "icc_ma = $&icc"
 echo "vref_v = $&vref"
+echo "vcb_v = $&vcb"
 
 * wide sweep, the dense band, then past 80 GHz for the unilateral-gain check
 sp lin 80 1e9 80e9

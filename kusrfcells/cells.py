@@ -1,7 +1,7 @@
 """Every cell the project builds, by name."""
 
 from .blocks.cascode import CascodeMain
-from .primitives.bias import CURRENTS, PORTS, bias_devices
+from .primitives.bias import CURRENTS, PORTS, aux_bias, main_bias
 from .primitives.hbt_array import HbtArray
 from .primitives.strip import DeviceStrip
 from .tile import Tile
@@ -9,7 +9,8 @@ from .tile import Tile
 
 def catalogue():
     quad = HbtArray(name="hbt_quad")
-    strip = DeviceStrip(name="bias_strip_test", devices=bias_devices(), ports=PORTS, currents=CURRENTS)
+    strips = [DeviceStrip(name="bias_main", devices=main_bias(), ports=PORTS, currents=CURRENTS),
+              DeviceStrip(name="bias_aux", devices=aux_bias(), ports=PORTS, currents=CURRENTS)]
     cells = [
         quad,
         Tile(name="hbt_quad_x2", base=quad, copies=2),
@@ -17,11 +18,12 @@ def catalogue():
         # the generator at its limits: widest resistors, and tightest pitch with the narrowest base resistor
         HbtArray(name="hbt_array_wide", quads_per_row=2, rows=2, ballast_w=5.88, base_w=5.88),
         HbtArray(name="hbt_array_tight", quads_per_row=2, pitch=6.51, ballast_w=5.69, base_w=2.2, base_l=0.5),
-        strip,
-        Tile(name="bias_strip_test_x2", base=strip, copies=2),
-        Tile(name="bias_strip_test_x4", base=strip, copies=4),
-        CascodeMain(name="cascode_main"),
-        CascodeMain(name="cascode_aux"),
-        CascodeMain(name="cascode_biased_test", bias=tuple(bias_devices()), bias_currents=CURRENTS),
+    ]
+    for strip in strips:
+        cells += [strip, Tile(name=strip.name + "_x2", base=strip, copies=2),
+                  Tile(name=strip.name + "_x4", base=strip, copies=4)]
+    cells += [
+        CascodeMain(name="cascode_main", bias=tuple(main_bias()), bias_currents=CURRENTS),
+        CascodeMain(name="cascode_aux", bias=tuple(aux_bias()), bias_currents=CURRENTS),
     ]
     return {cell.name: cell for cell in cells}

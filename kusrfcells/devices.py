@@ -25,6 +25,11 @@ def rppd(name, first, second, substrate, width, length):
                   (("w", f"{width:g}u"), ("l", f"{length:g}u"), ("m", "1"), ("b", "0")))
 
 
+def rhigh(name, first, second, substrate, width, length):
+    return Device(name, "rhigh", (first, second, substrate),
+                  (("w", f"{width:g}u"), ("l", f"{length:g}u"), ("m", "1"), ("b", "0")))
+
+
 def cmim(name, top, bottom, width, length):
     return Device(name, "cap_cmim", (top, bottom), (("w", f"{width:g}u"), ("l", f"{length:g}u"), ("m", "1")))
 

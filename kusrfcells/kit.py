@@ -123,5 +123,11 @@ class Kit:
     def rppd(self, width, length):
         return self.device("rppd", w=f"{width:g}u", l=f"{length:g}u", b="0")
 
+    def rhigh(self, width, length):
+        return self.device("rhigh", w=f"{width:g}u", l=f"{length:g}u", b="0")
+
+    def resistor(self, model, width, length):
+        return {"rppd": self.rppd, "rhigh": self.rhigh}[model](width, length)
+
     def cmim(self, width, length):
         return self.device("cmim", w=f"{width:g}u", l=f"{length:g}u")

@@ -1,5 +1,5 @@
 * cascode_main: written by python -m kusrfcells.netlist from kusrfcells.cells; edit the Python, not this file
-.subckt cascode_main IN_P IN_N OUT_P OUT_N VCB VSS
+.subckt cascode_main IN_P IN_N OUT_P OUT_N VCC IREF VBB VSS
 XCEQB0 CE_N BIB0 EMB0 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XCERB0 EMB0 VSS VSS rppd w=4u l=0.5u m=1 b=0
 XCERBB0 IN_N BIB0 VSS rppd w=4u l=0.655u m=1 b=0
@@ -72,4 +72,21 @@ XROUTP OUT_P ORC_P VSS rppd w=6u l=11.27u m=1 b=0
 XCOUTP ORC_P VSS cap_cmim w=18.25u l=18.25u m=1
 XROUTN OUT_N ORC_N VSS rppd w=6u l=11.27u m=1 b=0
 XCOUTN ORC_N VSS cap_cmim w=18.25u l=18.25u m=1
+XBIASQREF BIAS_CREF BIAS_BREF BIAS_EREF VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XBIASRREFE BIAS_EREF VSS VSS rppd w=4u l=0.5u m=1 b=0
+XBIASRREFB BIAS_VF BIAS_BREF VSS rppd w=4u l=0.655u m=1 b=0
+XBIASQREFC IREF VCB BIAS_CREF VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XBIASQF BIAS_CF IREF BIAS_VF VSS npn13G2 Nx=2 le=0.9u we=0.07u
+XBIASQFD VCC VCC BIAS_CF VSS npn13G2 Nx=2 le=0.9u we=0.07u
+XBIASRPULL BIAS_VF VSS VSS rppd w=0.5u l=10u m=1 b=0
+XBIASCREF IREF VSS cap_cmim w=10u l=10u m=1
+XBIASCF BIAS_VF VSS cap_cmim w=30u l=30u m=1
+XBIASRF BIAS_VF VBB VSS rppd w=4u l=1.27u m=1 b=0
+XBIASRB2FEED VCC BIAS_B2 VSS rppd w=2u l=9.84u m=1 b=0
+XBIASQB2D BIAS_B2 BIAS_B2 BIAS_B2L VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XBIASQB2 BIAS_B2L BIAS_B2M VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XBIASRB2TOP BIAS_B2L BIAS_B2M VSS rppd w=0.5u l=3.625u m=1 b=0
+XBIASRB2BOT BIAS_B2M VSS VSS rppd w=0.5u l=19.19u m=1 b=0
+XBIASCB2 BIAS_B2 VSS cap_cmim w=10u l=10u m=1
+XBIASRB2 BIAS_B2 VCB VSS rppd w=4u l=1.27u m=1 b=0
 .ends cascode_main

@@ -41,7 +41,7 @@ def test_missing_or_garbled_current_fails():
 def test_deck_keeps_the_sp_circuit_and_drops_its_analyses(tmp_path):
     hbts = [Hbt("xq1", "c", "b", "e", 1, path="xdut")]
     text, probes = deck(ROOT / "benches" / "cascode_sp.sp", tmp_path / "h", tmp_path / "n", hbts)
-    assert "XDUT in_p in_n" in text and "IREF 0 ref" in text
+    assert "XDUT in_p in_n" in text and "IREF vcc iref" in text
     assert " sp lin" not in text and "\nop\n" in text
     assert probes == ["@q.xdut.xq1.qnpn13g2[ic]"]
     with pytest.raises(BenchError, match="no .control block"):

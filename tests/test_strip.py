@@ -7,7 +7,7 @@ from kusrfcells.blocks.cascode import CascodeMain
 from kusrfcells.cells import catalogue
 from kusrfcells.devices import Device, cmim, npn13g2, rppd
 from kusrfcells.netlist import render
-from kusrfcells.primitives.bias import CURRENTS, PORTS, bias_devices
+from kusrfcells.primitives.bias import CURRENTS, PORTS, aux_bias, main_bias
 from kusrfcells.primitives.strip import DeviceStrip
 
 
@@ -21,11 +21,11 @@ def follower(**sizes):
 
 
 def test_netlist_is_the_device_list():
-    text = render(catalogue()["bias_strip_test"])
-    assert ".subckt bias_strip_test VCC IREF VBB VCB VSS" in text
-    assert "XQFOL VCC IREF VB VSS npn13G2 Nx=2 le=0.9u we=0.07u" in text
-    assert "XCFIL VBB VSS cap_cmim w=30u l=30u m=1" in text
-    assert sum(line.startswith("X") for line in text.splitlines()) == 14
+    text = render(catalogue()["bias_main"])
+    assert ".subckt bias_main VCC IREF VBB VCB VSS" in text
+    assert "XQF CF IREF VF VSS npn13G2 Nx=2 le=0.9u we=0.07u" in text
+    assert "XCF VF VSS cap_cmim w=30u l=30u m=1" in text
+    assert sum(line.startswith("X") for line in text.splitlines()) == len(main_bias())
 
 
 def test_npn_finger_limits():
@@ -71,10 +71,10 @@ def test_current_limits():
 
 
 def test_track_widths_follow_current():
-    cell = DeviceStrip(name="bias_strip_test", devices=bias_devices(), ports=PORTS, currents=CURRENTS)
+    cell = DeviceStrip(name="bias_main", devices=main_bias(), ports=PORTS, currents=CURRENTS)
     assert cell.track_width("VCC") == pytest.approx(2.0)
-    assert cell.track_width("VB") == pytest.approx(1.0)
-    assert cell.track_width("NT") == pytest.approx(0.4)
+    assert cell.track_width("VF") == pytest.approx(1.0)
+    assert cell.track_width("CREF") == pytest.approx(0.4)
 
 
 def test_unknown_device_fails():
@@ -111,11 +111,11 @@ def test_repeated_device_fails():
 def test_bias_switch_keeps_cascode_main():
     plain = CascodeMain()
     assert plain.ports == ["IN_P", "IN_N", "OUT_P", "OUT_N", "VCB", "VSS"]
-    biased = CascodeMain(name="biased", bias=tuple(bias_devices()), bias_currents=CURRENTS)
+    biased = CascodeMain(name="biased", bias=tuple(main_bias()), bias_currents=CURRENTS)
     assert biased.ports == ["IN_P", "IN_N", "OUT_P", "OUT_N", "VCC", "IREF", "VBB", "VSS"]
     nodes = {node for device in biased.schematic().devices for node in device.nodes}
-    assert {"VCB", "BIAS_NT", "VBB"} <= nodes and "NT" not in nodes
-    assert len(biased.schematic().devices) == len(plain.schematic().devices) + 14
+    assert {"VCB", "BIAS_B2", "VBB"} <= nodes and "B2" not in nodes
+    assert len(biased.schematic().devices) == len(plain.schematic().devices) + len(main_bias())
     with pytest.raises(ValueError, match="port VCC is not a net of any device"):
         CascodeMain(bias=tuple(follower()))
 
@@ -123,3 +123,14 @@ def test_bias_switch_keeps_cascode_main():
 def test_strip_without_ring_fails():
     with pytest.raises(ValueError, match="a strip needs an npn13G2"):
         strip([rppd("R", "A", "VSS", "VSS", 1, 2)])
+
+
+def test_rhigh_takes_the_resistor_limits():
+    from kusrfcells.devices import rhigh
+    base = [npn13g2("Q", "A", "A", "E", "VSS")]
+    strip(base + [rhigh("R", "E", "VSS", "VSS", 0.5, 3.27)])
+    with pytest.raises(ValueError, match="w must be from 0.5 to 20.0 um"):
+        strip(base + [rhigh("R", "E", "VSS", "VSS", 0.495, 3.27)])
+    with pytest.raises(ValueError, match="substrate must be VSS"):
+        strip(base + [rhigh("R", "E", "VSS", "A", 0.5, 3.27)])
+

@@ -1,30 +1,57 @@
-"""The bias network of the cascode cells as a device strip; values are placeholders until the bias study."""
+"""Bias networks of the cascode cells, drawn as device strips."""
 
-from ..devices import cmim, npn13g2, rppd
+from ..devices import cmim, npn13g2, rhigh, rppd
 
 PORTS = ["VCC", "IREF", "VBB", "VCB", "VSS"]
-CURRENTS = {"VCC": 2.0, "VSS": 2.0, "VB": 1.0}
+CURRENTS = {"VCC": 2.0, "VSS": 2.0, "VF": 1.0, "B2": 1.0, "VCB": 1.0}
 
 
-def bias_devices():
+def reference(base_net):
     return [
-        # reference
-        npn13g2("QREF", "NR", "BR", "ER", "VSS"),
-        rppd("RREF", "ER", "VSS", "VSS", 4, 0.5),
-        rppd("RBREF", "VB", "BR", "VSS", 4, 0.655),
-        npn13g2("QCAS", "IREF", "VCB", "NR", "VSS"),
-
-        # follower and its filtered feed
-        npn13g2("QFOL", "VCC", "IREF", "VB", "VSS", nx=2),
-        rppd("RPD", "VB", "VSS", "VSS", 1, 10),
-        rppd("RFIL", "VB", "VBB", "VSS", 4, 1),
-        cmim("CFIL", "VBB", "VSS", 30, 30),
-
-        # common-base bias: diode stack from VCC
-        rppd("RTOP", "VCC", "NT", "VSS", 1, 8),
-        npn13g2("QD1", "NT", "NT", "ND", "VSS", nx=2),
-        npn13g2("QD2", "ND", "ND", "NM", "VSS", nx=2),
-        rppd("RM", "NM", "VSS", "VSS", 2, 2),
-        rppd("RVCB", "NT", "VCB", "VSS", 2, 2),
-        cmim("CVCB", "VCB", "VSS", 10, 10),
+        npn13g2("QREF", "CREF", "BREF", "EREF", "VSS"),
+        rppd("RREFE", "EREF", "VSS", "VSS", 4, 0.5),
+        rppd("RREFB", base_net, "BREF", "VSS", 4, 0.655),
+        # cascode on VCB keeps the reference's V_CE near the array's
+        npn13g2("QREFC", "IREF", "VCB", "CREF", "VSS"),
     ]
+
+
+def follower():
+    return [
+        # the diode in the follower's collector holds its V_CE low
+        npn13g2("QF", "CF", "IREF", "VF", "VSS", nx=2),
+        npn13g2("QFD", "VCC", "VCC", "CF", "VSS", nx=2),
+        rppd("RPULL", "VF", "VSS", "VSS", 0.5, 10),
+        cmim("CREF", "IREF", "VSS", 10, 10),
+        # the filter MIM stays on the follower side: on VBB it took common-mode K to 0.48 near 15 GHz
+        cmim("CF", "VF", "VSS", 30, 30),
+        rppd("RF", "VF", "VBB", "VSS", 4, 1.27),
+    ]
+
+
+def common_base():
+    return [
+        rppd("RB2FEED", "VCC", "B2", "VSS", 2, 9.84),
+        npn13g2("QB2D", "B2", "B2", "B2L", "VSS"),
+        # V_BE multiplier under the diode, so V_B2 tracks two V_BE
+        npn13g2("QB2", "B2L", "B2M", "VSS", "VSS"),
+        rppd("RB2TOP", "B2L", "B2M", "VSS", 0.5, 3.625),
+        rppd("RB2BOT", "B2M", "VSS", "VSS", 0.5, 19.19),
+        cmim("CB2", "B2", "VSS", 10, 10),
+        rppd("RB2", "B2", "VCB", "VSS", 4, 1.27),
+    ]
+
+
+def main_bias():
+    return reference("VF") + follower() + common_base()
+
+
+def aux_bias():
+    offset = [
+        # RUP lifts the reference's base through ROFF, so the array sits below it in class C
+        rhigh("ROFF", "VF", "JOFF", "VSS", 0.5, 3.27),
+        rhigh("RUP", "VCC", "JOFF", "VSS", 0.5, 25.6),
+        # without COFF the follower loop rings near 1 GHz
+        cmim("COFF", "VF", "JOFF", 10, 10),
+    ]
+    return reference("JOFF") + offset + follower() + common_base()

@@ -1,6 +1,6 @@
 """A row of kit devices wired through a channel of one Metal3 track per net.
 
-The strip is described by its devices (npn13G2, rppd and cap_cmim, as
+The strip is described by its devices (npn13G2, rppd, rhigh and cap_cmim, as
 kusrfcells.devices builds them) and its port nets. The netlist is the device
 list itself, and the layout draws every net of that list, so any topology
 within the limits below is drawn without new code.
@@ -29,7 +29,7 @@ CURRENT_MAX = 8.0
 DEFAULT_CURRENT = 0.25
 
 NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
-NODES = {"npn13G2": 4, "rppd": 3, "cap_cmim": 2}
+NODES = {"npn13G2": 4, "rppd": 3, "rhigh": 3, "cap_cmim": 2}
 
 
 def microns(device, key):
@@ -104,7 +104,7 @@ class DeviceStrip:
                 raise ValueError(f"{self.name}: {device.name} must keep the PCell's emitter, le=0.9u we=0.07u")
             if device.nodes[3] != "VSS":
                 raise ValueError(f"{self.name}: {device.name} substrate must be VSS, got {device.nodes[3]}")
-        elif model == "rppd":
+        elif model in ("rppd", "rhigh"):
             width, length = microns(device, "w"), microns(device, "l")
             for key, value, most in (("w", width, RPPD_MAX_W), ("l", length, RPPD_MAX_L)):
                 if not RPPD_MIN <= value <= most:

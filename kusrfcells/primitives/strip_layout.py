@@ -90,7 +90,7 @@ def npn_parts(device, kit):
 def rppd_parts(device, kit):
     first, second, _ = device.nodes
     width, length = microns(device, "w"), microns(device, "l")
-    cell = kit.rppd(width, length)
+    cell = kit.resistor(device.model, width, length)
     low, high = cell.heads()
     footprint = cell.bbox
     jog = None
@@ -181,10 +181,13 @@ def draw_strip(spec, canvas, kit):
         row_top = max(row_top, dy + footprint.y2)
     row_right = cursor - GAP
 
-    # one track per net, bottom up: plain nets, capacitor top plates, VSS last
+    # one track per net, bottom up: plain nets, floating bottom plates, top plates, VSS last;
+    # a bottom plate off VSS must lie under its own MIM, so its track sits just below the tops
     tops = [device.nodes[0] for device in spec.capacitors()]
+    bottoms = [device.nodes[1] for device in spec.capacitors() if device.nodes[1] != "VSS"]
     nets = spec.nets()
-    order = [net for net in nets if net != "VSS" and net not in tops]
+    order = [net for net in nets if net != "VSS" and net not in tops and net not in bottoms]
+    order += [net for net in nets if net in bottoms and net not in tops]
     order += [net for net in nets if net in tops and net != "VSS"] + ["VSS"]
     tracks = {}
     y = tech.snap(row_top + CHANNEL_CLEAR)
