@@ -2,7 +2,7 @@ cascode_aux small-signal S-parameters, 50 ohm a side at the cell's pins
 
 XDUT in_p in_n out_p out_n vcc iref vbb 0 cascode_aux
 
-* reference current into the cell's own bias, about one emitter's quiescent current
+* reference current into the cell's own bias; the class-C offset holds the array far below it
 .param iref_ce = 0.3m
 
 * ports

@@ -1,5 +1,5 @@
 * power bench circuit around cascode_main; ltank, lmatch and cmatch come from the sp deck
-.param iref_ce = 0.3m
+.param iref_ce = 0.5m
 XDUT in_p in_n out_p out_n vcc iref vbb 0 cascode_main
 
 * drive through the ideal input match

@@ -3,7 +3,7 @@ cascode_main small-signal S-parameters, 50 ohm a side at the cell's pins
 XDUT in_p in_n out_p out_n vcc iref vbb 0 cascode_main
 
 * reference current into the cell's own bias, about one emitter's quiescent current
-.param iref_ce = 0.3m
+.param iref_ce = 0.5m
 
 * ports
 VP1 port1 0 dc 0 ac 1 portnum 1 z0 50

@@ -408,3 +408,191 @@ rules for that work.
      - low
      - Manual corrected.
      - ``doc/benches.rst``
+
+Changes after the cascode study
+-------------------------------
+
+The cascode study moved the bias networks into the cells, replaced the plan's
+rppd divider for the common-base bases with a V_BE-multiplier shunt
+regulator, took the cells' gain behind Q = 15 inductors, made Psat the largest
+output up to 4 dB of gain compression, and bracketed the loop inductance that
+the extraction cannot see. A reader who had no part in the change was given
+the specification, the plan and a description of the change, and asked to
+break it with its own decks (a stand-in of the network and of a 12-emitter
+cascode on the schematic, kept with the review's run folder but not in the
+repository). B1 to B6 come from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The IREF port sits at 1.50 to 1.77 V at every corner and crossing,
+       above VDD_BIAS (1.14 to 1.26 V). The plan's bias block has only
+       sg13_lv_nmos mirrors, which sink current, and an sg13_lv_pmos mirror
+       on VDD_BIAS delivered 1.0 uA an emitter at best against 0.49 mA
+       designed. The cell's benches feed IREF from an ideal source, so they
+       never see this.
+     - blocks every row of the PA
+     - The compliance is given in the cell's port table (1.49 to 1.83 V over
+       the corners, crossings and reference currents up to 0.8 mA). The
+       benches take the reference current from VCC, so its power counts in
+       PAE. The PA's bias block must source IREF from VCC; an sg13_hv_pmos
+       mirror on VCC gave 0.471 to 0.495 mA in the review's deck.
+     - Not built yet. The PA's bias block comes with "The Doherty stage at
+       schematic level, with the two named faults", and stays on the pending
+       list with the PA's rows.
+   * - B2
+     - The first rule above 80 GHz (K <= 1 while U >= 1 fails a point)
+       passes a two-port with abs S11 = abs S22 = 1.2, K = 17.9 and abs delta
+       = 1.435, whose U from the formula is below 1.
+     - hides a failure
+     - A point fails where the two-port is not unconditionally stable (K <= 1
+       or abs delta >= 1) and either U >= 1 or the two-port is not passive.
+       The sweep ends at 200 GHz because the kit's model card states no
+       upper frequency.
+     - ``tests/test_sparams.py::test_wide_figures_count_large_k_with_large_delta``
+       and ``test_passive_two_ports``; rows ``k_wide`` and ``k_wide_aux``.
+   * - B3
+     - The 100 ohm feed into VCB costs 0.31 dB of Psat at ss_hot in the
+       review's stand-in, and a 1.6 mA base current would pull VCB to 1.41 V.
+     - degrades Psat at ss_hot
+     - The regulator's source resistance (about 330 ohm with the feed) was
+       kept, because the feed holds the common-mode K at ff_cold (1.16
+       against 1.03 at 2 mA with 50 ohm). The drawn network costs 0.17 dB of
+       Psat and 0.5 points of peak PAE at ss_hot against a stiff 1.7 V, and
+       V_B2 droops 64 mV at the largest drive there. The common-base bases
+       draw 0.23 mA at ss_hot, not 1.6 mA.
+     - Bias section of ``doc/studies/cascode.rst``; row ``psat``.
+   * - B4
+     - A margin sized for 1.65 V at ss_hot gives 1.639 V at ff, 85 C,
+       2.375 V, where the fast HBT has the lowest V_BE.
+     - low
+     - The network's V_B2 is 1.72 V at that crossing and 1.75 V at ss_hot.
+     - Crossing table in ``doc/studies/cascode.rst``.
+   * - B5
+     - The beta-helper follower sits at 1.45 to 1.83 V of V_CE, above the
+       1.4 V BVceo minimum, while the reference was cascoded for the same
+       reason.
+     - low
+     - A diode-connected npn13G2 (Nx = 2) in the follower's collector holds
+       its V_CE at 0.61 to 1.20 V over the corners and crossings.
+     - Bias section of ``doc/studies/cascode.rst``.
+   * - B6
+     - The rows for the largest collector current over 30 samples named no
+       corner; the stand-in put the worst at ff_cold.
+     - low
+     - The rows ``collector_dc`` and ``collector_peak`` run 30 samples at
+       ff_cold.
+     - ``signoff/cascode.toml``.
+   * - P6
+     - A Psat rule on incremental gain stops at the Doherty's dip, where the
+       main saturates before the auxiliary takes over, which is deeper at
+       ss_hot.
+     - misplaces Psat and back-off
+     - Psat is the largest output up to 4 dB of gain compression against the
+       first level, with the output at exactly 4 dB interpolated in dB.
+     - ``tests/test_power.py::test_doherty_dip_before_the_compression_is_passed``
+       and the tests beside it.
+
+Cases from the review of the cascode cell
+-----------------------------------------
+
+Eight cases were found with independent decks on the schematic and on
+signoff's extraction of ``cascode_main`` at commit 37a673b, and each was
+rerun before it was acted on. Their figures below are those of the review
+unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The gain row held only behind an ideal lossless match: 16.68 dB at tt
+       and 13.48 dB at ss_hot, against 13.65 and 10.98 dB with the match
+       inductor at Q = 15, because the extracted input is 3.6 - j38 ohm a
+       side.
+     - high
+     - The cell's ``gain`` row is now ``gain_q15_db``, behind a tank and an
+       input match of Q = 15 inductors computed from the cell's own
+       two-port. The main grew to 14 emitters at 0.5 mA an emitter, chosen
+       from a sweep of size and current with the Doherty's small-signal gain
+       and PAE budgets at ss_hot (``doc/studies/cascode.rst``).
+     - Row ``gain``; ``tests/test_tuning.py::test_q15_against_hand_value``;
+       ``doc/runs/lossy_gain_check.sp``.
+   * - 2
+     - Common-mode K depended on inductance that the extraction cannot see:
+       5 pH in series with each bypass took it from 1.35 to 0.76 at tt and
+       2 mA, and a stiff ``VCB`` feed took it to 0.92.
+     - high
+     - The loops were estimated from the drawn geometry with partial self
+       and mutual inductances along the return path. The collector path
+       (26 pH a side) turned out larger than the bypass (2.1 pH), and Metal4
+       risers cut it to 6.8 pH. The loop bench inserts the estimates into the
+       extraction at 0.5 and 2 times. ``VCB`` is fed by the drawn regulator
+       through 100 ohm. No robust cure was found for the collector loop: every
+       lumped cure that holds K costs about 1 dB of gain.
+     - Rows ``k_min_loops``, ``k_cm_min_loops``, ``gain_q15_loops``,
+       ``k_min_hot_loops`` and ``k_cm_min_hot_loops``; still open where
+       those are on ``signoff/pending``.
+   * - 3
+     - Psat depended on where the sweep stopped, and the 10-emitter cell was
+       current-limited into 50 ohm (load-line optimum near 65 ohm).
+     - high
+     - Psat is the largest output up to 4 dB of gain compression, and the
+       main was sized to deliver its current into 50 ohm a side (14
+       emitters).
+     - ``tests/test_power.py::test_psat_ignores_levels_past_the_compression``;
+       row ``psat``.
+   * - 4
+     - The auxiliary had no class-C state; its rows held the main at 2 mA.
+     - high
+     - ``cascode_aux`` carries its own offset class-C bias network. Its K is
+       held at its quiescent point with that network, and at 1 and 2 mA an
+       emitter with its bases held by an ideal bench reference, because the
+       class-C network cannot reach those currents at DC.
+     - Rows ``k_min_aux``, ``k_cm_min_aux``, ``k_wide_aux``, ``k_min_hot``,
+       ``k_cm_min_hot``, ``k_wide_hot``.
+   * - 5
+     - Differential K fell to 0.815 at 158 GHz at ff_cold and 2 mA, outside
+       the 1 to 80 GHz sweep.
+     - medium
+     - The sp benches sweep on to 200 GHz (the model card states no upper
+       frequency), and a point fails where a mode is not unconditionally
+       stable while it can give power gain. What the missing inductance
+       leaves unknown there is listed in the study.
+     - Rows ``k_wide``, ``k_wide_aux``, ``k_wide_hot``.
+   * - 6
+     - The RF paths use ``cap_cmim``, and the extraction held 42 floating
+       nets.
+     - low
+     - The floating nets are the rppd PCells' body nodes; tying them to
+       ``VSS`` moved K by 0.02 at most. ``cap_rfcmim`` models the plate and
+       feed inductance but needs a PWell block and ring for LVS; the cells
+       keep ``cap_cmim`` and the loop bench stands in.
+     - ``doc/studies/cascode.rst``, MIMs of the RF paths and Floating nets.
+   * - 7
+     - The 10 % spread row had no derivation, and the current that the
+       ballast exists for was not measured.
+     - medium
+     - The spread row stays as written, unmet. The largest DC and peak
+       collector current of one emitter at the Psat level are held over 30
+       samples at ff_cold against ICMAX (3.5 mA) and the model's fitted 3 mA.
+     - Rows ``ic_spread``, ``collector_dc``, ``collector_peak``.
+   * - 8
+     - The crossings come late but decide the bias.
+     - medium
+     - The bias was designed at the crossings, and the sp and power benches
+       were run on the extracted cells with the drawn bias at five crossings
+       (``doc/runs/crossings.toml``).
+     - Crossings table in ``doc/studies/cascode.rst``.

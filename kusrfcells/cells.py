@@ -23,7 +23,9 @@ def catalogue():
         cells += [strip, Tile(name=strip.name + "_x2", base=strip, copies=2),
                   Tile(name=strip.name + "_x4", base=strip, copies=4)]
     cells += [
-        CascodeMain(name="cascode_main", bias=tuple(main_bias()), bias_currents=CURRENTS),
+        # the main is sized for the Doherty's gain and Psat at ss_hot, with its stabilisation scaled by 14/10
+        CascodeMain(name="cascode_main", emitters_per_side=14, base_nx=7, neutral_size=2.72,
+                    output_r_l=7.97, output_c_size=21.6, bias=tuple(main_bias()), bias_currents=CURRENTS),
         CascodeMain(name="cascode_aux", bias=tuple(aux_bias()), bias_currents=CURRENTS),
     ]
     return {cell.name: cell for cell in cells}

@@ -4,8 +4,8 @@ XQREF CREF BREF EREF VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XRREFE EREF VSS VSS rppd w=4u l=0.5u m=1 b=0
 XRREFB VF BREF VSS rppd w=4u l=0.655u m=1 b=0
 XQREFC IREF VCB CREF VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQF CF IREF VF VSS npn13G2 Nx=2 le=0.9u we=0.07u
 XQFD VCC VCC CF VSS npn13G2 Nx=2 le=0.9u we=0.07u
+XQF CF IREF VF VSS npn13G2 Nx=2 le=0.9u we=0.07u
 XRPULL VF VSS VSS rppd w=0.5u l=10u m=1 b=0
 XCREF IREF VSS cap_cmim w=10u l=10u m=1
 XCF VF VSS cap_cmim w=30u l=30u m=1

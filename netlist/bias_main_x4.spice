@@ -4,8 +4,8 @@ XT0QREF CREF_0 BREF_0 EREF_0 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XT0RREFE EREF_0 VSS VSS rppd w=4u l=0.5u m=1 b=0
 XT0RREFB VF_0 BREF_0 VSS rppd w=4u l=0.655u m=1 b=0
 XT0QREFC IREF_0 VCB_0 CREF_0 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XT0QF CF_0 IREF_0 VF_0 VSS npn13G2 Nx=2 le=0.9u we=0.07u
 XT0QFD VCC_0 VCC_0 CF_0 VSS npn13G2 Nx=2 le=0.9u we=0.07u
+XT0QF CF_0 IREF_0 VF_0 VSS npn13G2 Nx=2 le=0.9u we=0.07u
 XT0RPULL VF_0 VSS VSS rppd w=0.5u l=10u m=1 b=0
 XT0CREF IREF_0 VSS cap_cmim w=10u l=10u m=1
 XT0CF VF_0 VSS cap_cmim w=30u l=30u m=1
@@ -21,8 +21,8 @@ XT1QREF CREF_1 BREF_1 EREF_1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XT1RREFE EREF_1 VSS VSS rppd w=4u l=0.5u m=1 b=0
 XT1RREFB VF_1 BREF_1 VSS rppd w=4u l=0.655u m=1 b=0
 XT1QREFC IREF_1 VCB_1 CREF_1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XT1QF CF_1 IREF_1 VF_1 VSS npn13G2 Nx=2 le=0.9u we=0.07u
 XT1QFD VCC_1 VCC_1 CF_1 VSS npn13G2 Nx=2 le=0.9u we=0.07u
+XT1QF CF_1 IREF_1 VF_1 VSS npn13G2 Nx=2 le=0.9u we=0.07u
 XT1RPULL VF_1 VSS VSS rppd w=0.5u l=10u m=1 b=0
 XT1CREF IREF_1 VSS cap_cmim w=10u l=10u m=1
 XT1CF VF_1 VSS cap_cmim w=30u l=30u m=1
@@ -38,8 +38,8 @@ XT2QREF CREF_2 BREF_2 EREF_2 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XT2RREFE EREF_2 VSS VSS rppd w=4u l=0.5u m=1 b=0
 XT2RREFB VF_2 BREF_2 VSS rppd w=4u l=0.655u m=1 b=0
 XT2QREFC IREF_2 VCB_2 CREF_2 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XT2QF CF_2 IREF_2 VF_2 VSS npn13G2 Nx=2 le=0.9u we=0.07u
 XT2QFD VCC_2 VCC_2 CF_2 VSS npn13G2 Nx=2 le=0.9u we=0.07u
+XT2QF CF_2 IREF_2 VF_2 VSS npn13G2 Nx=2 le=0.9u we=0.07u
 XT2RPULL VF_2 VSS VSS rppd w=0.5u l=10u m=1 b=0
 XT2CREF IREF_2 VSS cap_cmim w=10u l=10u m=1
 XT2CF VF_2 VSS cap_cmim w=30u l=30u m=1
@@ -55,8 +55,8 @@ XT3QREF CREF_3 BREF_3 EREF_3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XT3RREFE EREF_3 VSS VSS rppd w=4u l=0.5u m=1 b=0
 XT3RREFB VF_3 BREF_3 VSS rppd w=4u l=0.655u m=1 b=0
 XT3QREFC IREF_3 VCB_3 CREF_3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XT3QF CF_3 IREF_3 VF_3 VSS npn13G2 Nx=2 le=0.9u we=0.07u
 XT3QFD VCC_3 VCC_3 CF_3 VSS npn13G2 Nx=2 le=0.9u we=0.07u
+XT3QF CF_3 IREF_3 VF_3 VSS npn13G2 Nx=2 le=0.9u we=0.07u
 XT3RPULL VF_3 VSS VSS rppd w=0.5u l=10u m=1 b=0
 XT3CREF IREF_3 VSS cap_cmim w=10u l=10u m=1
 XT3CF VF_3 VSS cap_cmim w=30u l=30u m=1

@@ -75,13 +75,14 @@ XCOUTN ORC_N VSS cap_cmim w=18.25u l=18.25u m=1
 XBIASQREF BIAS_CREF BIAS_BREF BIAS_EREF VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XBIASRREFE BIAS_EREF VSS VSS rppd w=4u l=0.5u m=1 b=0
 XBIASRREFB BIAS_JOFF BIAS_BREF VSS rppd w=4u l=0.655u m=1 b=0
-XBIASQREFC IREF VCB BIAS_CREF VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XBIASQREFC IREF IREF BIAS_CREF VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XBIASROFF BIAS_VF BIAS_JOFF VSS rhigh w=0.5u l=3.27u m=1 b=0
 XBIASRUP VCC BIAS_JOFF VSS rhigh w=0.5u l=25.6u m=1 b=0
 XBIASCOFF BIAS_VF BIAS_JOFF cap_cmim w=10u l=10u m=1
+XBIASQFD VCC VCC BIAS_CFD VSS npn13G2 Nx=2 le=0.9u we=0.07u
+XBIASRFC BIAS_CFD BIAS_CF VSS rppd w=0.5u l=1.675u m=1 b=0
 XBIASQF BIAS_CF IREF BIAS_VF VSS npn13G2 Nx=2 le=0.9u we=0.07u
-XBIASQFD VCC VCC BIAS_CF VSS npn13G2 Nx=2 le=0.9u we=0.07u
-XBIASRPULL BIAS_VF VSS VSS rppd w=0.5u l=10u m=1 b=0
+XBIASRPULL BIAS_VF VSS VSS rppd w=0.5u l=4.925u m=1 b=0
 XBIASCREF IREF VSS cap_cmim w=10u l=10u m=1
 XBIASCF BIAS_VF VSS cap_cmim w=30u l=30u m=1
 XBIASRF BIAS_VF VBB VSS rppd w=4u l=1.27u m=1 b=0

@@ -30,18 +30,18 @@ XCERBB4 IN_N BIB4 VSS rppd w=4u l=0.655u m=1 b=0
 XCEQA4 CE_P BIA4 EMA4 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XCERA4 EMA4 VSS VSS rppd w=4u l=0.5u m=1 b=0
 XCERBA4 IN_P BIA4 VSS rppd w=4u l=0.655u m=1 b=0
-XCEQA5 CE_P BIA5 EMA5 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XCERA5 EMA5 VSS VSS rppd w=4u l=0.5u m=1 b=0
-XCERBA5 IN_P BIA5 VSS rppd w=4u l=0.655u m=1 b=0
 XCEQB5 CE_N BIB5 EMB5 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XCERB5 EMB5 VSS VSS rppd w=4u l=0.5u m=1 b=0
 XCERBB5 IN_N BIB5 VSS rppd w=4u l=0.655u m=1 b=0
-XCEQA6 CE_P BIA6 EMA6 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XCERA6 EMA6 VSS VSS rppd w=4u l=0.5u m=1 b=0
-XCERBA6 IN_P BIA6 VSS rppd w=4u l=0.655u m=1 b=0
+XCEQA5 CE_P BIA5 EMA5 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XCERA5 EMA5 VSS VSS rppd w=4u l=0.5u m=1 b=0
+XCERBA5 IN_P BIA5 VSS rppd w=4u l=0.655u m=1 b=0
 XCEQB6 CE_N BIB6 EMB6 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XCERB6 EMB6 VSS VSS rppd w=4u l=0.5u m=1 b=0
 XCERBB6 IN_N BIB6 VSS rppd w=4u l=0.655u m=1 b=0
+XCEQA6 CE_P BIA6 EMA6 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XCERA6 EMA6 VSS VSS rppd w=4u l=0.5u m=1 b=0
+XCERBA6 IN_P BIA6 VSS rppd w=4u l=0.655u m=1 b=0
 XCEQA7 CE_P BIA7 EMA7 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XCERA7 EMA7 VSS VSS rppd w=4u l=0.5u m=1 b=0
 XCERBA7 IN_P BIA7 VSS rppd w=4u l=0.655u m=1 b=0
@@ -60,24 +60,48 @@ XCERBA9 IN_P BIA9 VSS rppd w=4u l=0.655u m=1 b=0
 XCEQB9 CE_N BIB9 EMB9 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XCERB9 EMB9 VSS VSS rppd w=4u l=0.5u m=1 b=0
 XCERBB9 IN_N BIB9 VSS rppd w=4u l=0.655u m=1 b=0
-XQCBP0 OUT_P VCB CE_P VSS npn13G2 Nx=5 le=0.9u we=0.07u
-XQCBP1 OUT_P VCB CE_P VSS npn13G2 Nx=5 le=0.9u we=0.07u
-XQCBN0 OUT_N VCB CE_N VSS npn13G2 Nx=5 le=0.9u we=0.07u
-XQCBN1 OUT_N VCB CE_N VSS npn13G2 Nx=5 le=0.9u we=0.07u
+XCEQA10 CE_P BIA10 EMA10 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XCERA10 EMA10 VSS VSS rppd w=4u l=0.5u m=1 b=0
+XCERBA10 IN_P BIA10 VSS rppd w=4u l=0.655u m=1 b=0
+XCEQB10 CE_N BIB10 EMB10 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XCERB10 EMB10 VSS VSS rppd w=4u l=0.5u m=1 b=0
+XCERBB10 IN_N BIB10 VSS rppd w=4u l=0.655u m=1 b=0
+XCEQA11 CE_P BIA11 EMA11 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XCERA11 EMA11 VSS VSS rppd w=4u l=0.5u m=1 b=0
+XCERBA11 IN_P BIA11 VSS rppd w=4u l=0.655u m=1 b=0
+XCEQB11 CE_N BIB11 EMB11 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XCERB11 EMB11 VSS VSS rppd w=4u l=0.5u m=1 b=0
+XCERBB11 IN_N BIB11 VSS rppd w=4u l=0.655u m=1 b=0
+XCEQA12 CE_P BIA12 EMA12 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XCERA12 EMA12 VSS VSS rppd w=4u l=0.5u m=1 b=0
+XCERBA12 IN_P BIA12 VSS rppd w=4u l=0.655u m=1 b=0
+XCEQB12 CE_N BIB12 EMB12 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XCERB12 EMB12 VSS VSS rppd w=4u l=0.5u m=1 b=0
+XCERBB12 IN_N BIB12 VSS rppd w=4u l=0.655u m=1 b=0
+XCEQA13 CE_P BIA13 EMA13 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XCERA13 EMA13 VSS VSS rppd w=4u l=0.5u m=1 b=0
+XCERBA13 IN_P BIA13 VSS rppd w=4u l=0.655u m=1 b=0
+XCEQB13 CE_N BIB13 EMB13 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XCERB13 EMB13 VSS VSS rppd w=4u l=0.5u m=1 b=0
+XCERBB13 IN_N BIB13 VSS rppd w=4u l=0.655u m=1 b=0
+XQCBP0 OUT_P VCB CE_P VSS npn13G2 Nx=7 le=0.9u we=0.07u
+XQCBP1 OUT_P VCB CE_P VSS npn13G2 Nx=7 le=0.9u we=0.07u
+XQCBN0 OUT_N VCB CE_N VSS npn13G2 Nx=7 le=0.9u we=0.07u
+XQCBN1 OUT_N VCB CE_N VSS npn13G2 Nx=7 le=0.9u we=0.07u
 XCBYPL VCB VSS cap_cmim w=27.3u l=23.4u m=1
 XCBYPR VCB VSS cap_cmim w=27.3u l=23.4u m=1
-XCNEUP CE_P IN_N cap_cmim w=2.3u l=2.3u m=1
-XCNEUN CE_N IN_P cap_cmim w=2.3u l=2.3u m=1
-XROUTP OUT_P ORC_P VSS rppd w=6u l=11.27u m=1 b=0
-XCOUTP ORC_P VSS cap_cmim w=18.25u l=18.25u m=1
-XROUTN OUT_N ORC_N VSS rppd w=6u l=11.27u m=1 b=0
-XCOUTN ORC_N VSS cap_cmim w=18.25u l=18.25u m=1
+XCNEUP CE_P IN_N cap_cmim w=2.72u l=2.72u m=1
+XCNEUN CE_N IN_P cap_cmim w=2.72u l=2.72u m=1
+XROUTP OUT_P ORC_P VSS rppd w=6u l=7.97u m=1 b=0
+XCOUTP ORC_P VSS cap_cmim w=21.6u l=21.6u m=1
+XROUTN OUT_N ORC_N VSS rppd w=6u l=7.97u m=1 b=0
+XCOUTN ORC_N VSS cap_cmim w=21.6u l=21.6u m=1
 XBIASQREF BIAS_CREF BIAS_BREF BIAS_EREF VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XBIASRREFE BIAS_EREF VSS VSS rppd w=4u l=0.5u m=1 b=0
 XBIASRREFB BIAS_VF BIAS_BREF VSS rppd w=4u l=0.655u m=1 b=0
 XBIASQREFC IREF VCB BIAS_CREF VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XBIASQF BIAS_CF IREF BIAS_VF VSS npn13G2 Nx=2 le=0.9u we=0.07u
 XBIASQFD VCC VCC BIAS_CF VSS npn13G2 Nx=2 le=0.9u we=0.07u
+XBIASQF BIAS_CF IREF BIAS_VF VSS npn13G2 Nx=2 le=0.9u we=0.07u
 XBIASRPULL BIAS_VF VSS VSS rppd w=0.5u l=10u m=1 b=0
 XBIASCREF IREF VSS cap_cmim w=10u l=10u m=1
 XBIASCF BIAS_VF VSS cap_cmim w=30u l=30u m=1

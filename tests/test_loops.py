@@ -170,15 +170,20 @@ def test_garbled_table(tmp_path):
         loops.read_table(path)
 
 
-def test_committed_table_fits_the_extracted_cell():
-    extracted = CASES / "loops_cascode_main_extracted.spice"
-    cell, found, couplings = loops.read_table(ROOT / "benches" / "loops" / "cascode_main.json")
-    text = loops.insert(extracted.read_text(), cell, found, couplings, 1.0)
+@pytest.mark.parametrize("table, emitters, nx", [("cascode_main", 14, 7), ("cascode_aux", 10, 5)])
+def test_committed_tables_fit_the_built_cells(table, emitters, nx):
+    # the built schematic stands in for the extraction, whose devices carry the same models and sizes
+    netlist = ROOT / "build" / "netlist" / f"{table}.spice"
+    cell, found, couplings = loops.read_table(ROOT / "benches" / "loops" / f"{table}.json")
+    assert cell == table
+    text = loops.insert(netlist.read_text(), cell, found, couplings, 1.0)
     names = elements(text)
-    assert sum(name.startswith("Ltrunk_") for name in names) == 20
+    # every ballast of the array and the reference's own ballast, which shares the return
+    assert sum(name.startswith("Ltrunk_") for name in names) == 2 * emitters + 1
     assert sum(name.startswith("Lbypass_") for name in names) == 2
-    assert sum(" ce_p_cb " in line for line in text.splitlines() if "npn13g2" in line) == 2
-    assert sum(" ce_n_cb " in line for line in text.splitlines() if "npn13g2" in line) == 2
+    hbts = [line for line in text.splitlines() if "npn13g2" in line.lower() and f"nx={nx}" in line.lower()]
+    assert sum(" ce_p_cb " in f" {line.lower()} " for line in hbts) == 2
+    assert sum(" ce_n_cb " in f" {line.lower()} " for line in hbts) == 2
 
 
 @pytest.mark.parametrize("text, value", [(None, 1.0), ("2", 2.0), ("0.5", 0.5), ("1e-3", 1e-3)])

@@ -203,3 +203,46 @@ def test_report_fails_short_of_the_compression():
     tuned = tuning.Tuning(28e9, 1.2e-9, 0.9e-9, 0.15e-12, 20.0, 20 - 10j)
     with pytest.raises(ValueError, match="short of 12 dB"):
         report(levels, hbts, 1.0, 6, tuned, 12.0, out=io.StringIO())
+
+
+# kit libraries of the tt corner, as signoff writes them into a header
+TT_HEADER = """* tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.lib {models}/cornerHBT.lib hbt_typ
+.temp 27
+.param vdd=2.5
+"""
+
+
+def test_klu_and_sparse_agree_on_the_extracted_cell(tmp_path):
+    import os
+    import subprocess
+
+    result = subprocess.run(["signoff", "extract", "signoff/cascode.toml", "cascode_main"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    netlist = ROOT / "build" / "extracted" / "cascode_main.spice"
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    header = tmp_path / "header.spice"
+    header.write_text(TT_HEADER.format(models=models))
+    bench = Bench(ROOT / "benches" / "plans" / "cascode_main.json", header, netlist, tmp_path)
+    bench.tune()
+    amp = (8.0 * 100 * 1e-3) ** 0.5
+    figures = {}
+    for solver in ("sparse", "klu"):
+        bench.solver = solver
+        waves = bench.run(solver, amp, 60, None)
+        figures[solver] = bench.figures(waves, 60 * bench.period)
+    sparse, klu = figures["sparse"], figures["klu"]
+    assert klu["pout"] == pytest.approx(sparse["pout"], rel=1e-3)
+    assert klu["pdc:VCC"] == pytest.approx(sparse["pdc:VCC"], rel=1e-3)
+    assert ".option klu" in (tmp_path / "klu" / "run.sp").read_text()
+    assert ".option klu" not in (tmp_path / "sparse" / "run.sp").read_text()
+
+
+def test_unknown_solver_fails(tmp_path):
+    bench = stand_in([Hbt("xq1", "mid", "in", "em", 1, "xdut")])
+    bench.solver = "nokit_solver"
+    with pytest.raises(BenchError, match="unknown solver"):
+        bench.deck(1.0, 10, None)

@@ -1,13 +1,14 @@
 Cascode design study
 ====================
 
-The cascode cells ``cascode_main`` and ``cascode_aux`` are the common-emitter
-quads of ``hbt_array`` under a row of common-base devices, with a
-stabilisation network drawn in the cell. This study records the figures that
-size, bias and stabilise them. Every figure names the run that made it. The
-bias networks are studied here at schematic level but are not in the cell yet,
-the PAE budget waits for the Doherty stage's passives, and ``signoff/pending``
-lists the rows that are still unmet.
+The cascode cells ``cascode_main`` and ``cascode_aux`` are the main and
+auxiliary amplifiers of the Doherty stage. Each is a row of ballasted
+common-emitter quads (``hbt_array``) under a row of common-base devices, with
+its stabilisation network and its own bias network drawn in the cell. The
+main has 14 emitters a side and runs in class AB at 0.5 mA an emitter. The
+auxiliary has 10 emitters a side and runs in class C. Every figure names the
+run that made it, and ``signoff/pending`` lists the rows that are still unmet
+with their figures.
 
 Cell
 ----
@@ -16,26 +17,576 @@ Cell
    :header-rows: 1
 
    * - part
-     - devices
-     - size
+     - ``cascode_main``
+     - ``cascode_aux``
    * - common-emitter quads
-     - 10 npn13G2 (Nx = 1) a side, each with a 50 ohm rppd ballast (w = 4 um, l = 0.5 um) and a 60 ohm rppd in its base (w = 4 um, l = 0.655 um)
-     - 5 quads in one row pair
+     - 14 npn13G2 (Nx = 1) a side, 7 quads
+     - 10 npn13G2 (Nx = 1) a side, 5 quads
+   * - ballast and base resistor of each emitter
+     - rppd 50 ohm (w = 4 um, l = 0.5 um) and 60 ohm (w = 4 um, l = 0.655 um)
+     - the same
    * - common-base row
-     - 2 npn13G2 Nx = 5 a side, bases on ``VCB``
-     -
+     - 2 npn13G2 Nx = 7 a side
+     - 2 npn13G2 Nx = 5 a side
    * - common-base bypass
-     - 2 cap_cmim from ``VCB`` to ``VSS`` over the quads
-     - 27.3 x 23.4 um each, 0.96 pF
-   * - neutralisation
-     - cap_cmim from ``CE_P`` to ``IN_N`` and from ``CE_N`` to ``IN_P``
-     - 2.3 x 2.3 um, 8.3 fF
-   * - output RC
-     - rppd from each output to a cap_cmim to ``VSS``
+     - 2 cap_cmim 27.3 x 23.4 um, 0.96 pF each, ``VCB`` to ``VSS``
+     - the same
+   * - neutralisation, ``CE_P`` to ``IN_N`` and ``CE_N`` to ``IN_P``
+     - cap_cmim 2.72 um square, 11.6 fF
+     - cap_cmim 2.3 um square, 8.3 fF
+   * - output RC to ``VSS``
+     - 357 ohm (w = 6 um, l = 7.97 um) and 0.7 pF (21.6 um square)
      - 500 ohm (w = 6 um, l = 11.27 um) and 0.5 pF (18.25 um square)
+   * - bias network (``bias_main``, ``bias_aux``)
+     - class-AB reference mirror, V_BE-multiplier common-base bias
+     - offset class-C mirror, the same common-base bias
+   * - area (``signoff run``)
+     - see `Sign-off figures`_
+     -
+
+The main's stabilisation is the auxiliary's scaled by 14/10. Both bias
+networks are drawn as device strips (``kusrfcells.primitives.strip``) under
+the array, and the strips are also signed off alone and tiled in
+``signoff/primitives.toml`` (``bias_main``, ``bias_aux``).
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - connects
+   * - ``IN_P``, ``IN_N``
+     - input
+     - common-emitter bases through the 60 ohm rppd of each emitter
+   * - ``OUT_P``, ``OUT_N``
+     - output
+     - common-base collectors, fed from VCC by the surroundings
+   * - ``VCC``
+     - supply
+     - follower, reference and common-base bias (2.375 to 2.625 V)
+   * - ``IREF``
+     - input
+     - reference current sourced into the cell, 0.5 mA for the main and
+       0.3 mA for the auxiliary; it needs 1.26 to 1.83 V of compliance, so
+       the PA's bias block must source it from VCC
+   * - ``VBB``
+     - output
+     - filtered base bias; the surroundings connect it to ``IN_P`` and
+       ``IN_N`` through inductors (2 nH ideal chokes in the benches)
+   * - ``VSS``
+     - ground
+     -
+
+``VCB``, the common-base bases' node, is an inner net with a label for
+probes. The base feed must be inductive, because the class-AB base current
+at Psat (about 0.57 mA for a 10-emitter cell at ss_hot) would drop too much
+across a resistor large enough not to load the input, whose parallel
+resistance is near 400 ohm a side.
+
+Bias
+----
+
+The networks were designed on the schematic of the 10-emitter cell of commit
+37a673b, with the benches' ideal chokes, tank and match, in a helper study
+whose decks are not kept in the repository. The netlists in
+``kusrfcells/primitives/bias.py`` are that study's networks unchanged.
+
+The common-emitter bias is a reference npn13G2 with the array's own ballast
+and base resistor, so that one emitter of the array mirrors it. Its collector
+is cascoded by an npn13G2 whose base is on ``VCB`` (design review C4), and a
+beta-helper follower (Nx = 2) with a diode-connected npn13G2 in its collector
+supplies the array's base current, which rises with drive in class AB. The
+diode holds the follower's V_CE at 0.61 to 1.20 V over the corners and
+crossings (design review B5). A 1.36 pF MIM on the follower's emitter and
+100 ohm in series give ``VBB``. The MIM sits on the follower side because on
+``VBB`` it took common-mode K to 0.48 near 15 GHz, the dip of design review
+C2, and 100 ohm rather than 50 ohm raised common-mode K at 2 mA and ff_cold
+from 1.03 to 1.16 for 0.04 dB of Psat at ss_hot.
+
+The common-base bias is a shunt regulator fed from VCC through 1.31 kohm: a
+diode-connected npn13G2 over a V_BE multiplier (2.0 and 10.0 kohm), so that
+V_B2 = V_BE + 1.2 V_BE tracks the devices and not the supply, and 100 ohm of
+rppd into ``VCB``. The plan's rppd divider lost 1.3 dB of Psat at ss_hot
+through its lower VCC alone, and a stack at VCC minus one V_BE gave 1.56 V
+and 9.7 dBm at ss, -40 C, 2.375 V (design review C5) and 1.96 V at 85 C,
+2.625 V (C6). The regulator's source resistance is about 330 ohm with the
+feed. It sources the 0.23 mA that the common-base bases draw at Psat at
+ss_hot with 64 mV of droop, which costs 0.17 dB of Psat and 0.5 points of
+peak PAE against a stiff 1.7 V (design review B3).
+
+The auxiliary's network lifts the reference's base above the array by the
+drop that rhigh RUP (76 kohm from VCC) drives through rhigh ROFF (10 kohm),
+so the array sits about 0.2 V below the class-AB point. COFF (0.15 pF) across
+ROFF damps a ring of the follower loop near 1 GHz. The auxiliary's reference
+cascode is diode-connected, because with its base on ``VCB`` its collector
+junction opened by 0.5 V at ff, 85 C, 2.625 V, and 1 kohm in the follower's
+collector takes up the V_CE that the lower ``VF`` of class C leaves.
+
+.. list-table:: Bias points, 10-emitter schematic, IREF = 0.3 mA
+   :header-rows: 1
+
+   * - corner
+     - V_B2 V
+     - VBB V
+     - main Iq an emitter mA
+     - IREF V
+     - network and IREF from VCC mW
+     - auxiliary Iq an emitter uA
+   * - tt
+     - 1.848
+     - 0.839
+     - 0.296
+     - 1.625
+     - 2.42
+     - 0.24
+   * - ss_hot
+     - 1.746
+     - 0.798
+     - 0.290
+     - 1.534
+     - 2.11
+     - 1.66
+   * - ff_cold
+     - 1.960
+     - 0.888
+     - 0.299
+     - 1.735
+     - 2.79
+     - 0.011
+   * - ss, -40 C, 2.375 V
+     - 1.946
+     - 0.906
+     - 0.295
+     - 1.763
+     - 1.82
+     - 0.13
+   * - ff, 85 C, 2.375 V
+     - 1.724
+     - 0.776
+     - 0.297
+     - 1.494
+     - 2.41
+     - 0.84
+   * - ff, 85 C, 2.625 V
+     - 1.756
+     - 0.776
+     - 0.297
+     - 1.494
+     - 3.15
+     - 0.30
+   * - hbt wcs, res and cap bcs
+     - 1.878
+     - 0.848
+     - 0.293
+     - 1.647
+     - 2.55
+     -
+   * - hbt bcs, res and cap wcs
+     - 1.823
+     - 0.832
+     - 0.297
+     - 1.607
+     - 2.31
+     -
+
+At 0.5 mA the main's quiescent current is 0.478 to 0.497 mA an emitter and
+IREF needs 1.53 to 1.79 V over the same eight conditions, and at 0.8 mA
+0.756 to 0.794 mA and 1.56 to 1.83 V. The auxiliary's quiescent current
+spreads by a factor of about 150 over the corners, which is expected in class
+C, and its offset grows by 33 mV for 0.25 V of VCC.
+
+.. list-table:: Power bench, 10-emitter schematic, drawn network against a stiff 1.7 V on VCB
+   :header-rows: 1
+
+   * - corner
+     - Psat dBm, network / stiff
+     - peak PAE %, network / stiff
+     - CE / CB V_CE peak V
+   * - tt
+     - 14.24 / 13.02
+     - 25.3 / 22.4
+     - 1.24 / 2.48
+   * - ss_hot
+     - 12.24 / 12.41
+     - 20.2 / 20.7
+     - 1.13 / 2.20
+   * - ff_cold
+     - 15.55 / 13.57
+     - 28.3 / 23.6
+     - 1.32 / 2.71
+   * - ss, -40 C, 2.375 V
+     - 13.11 / 11.09
+     - 24.1 / 19.4
+     - 1.22 / 2.18
+   * - ff, 85 C, 2.625 V
+     - 15.26 / 14.83
+     - 26.5 / 25.8
+     - 1.27 / 2.72
+
+At tt the auxiliary turns on between -7 and -4 dBm of available drive
+(-4.6 and +4.7 dBm out), about 6 dB below the main's Psat, and delivers
+14.2 dBm at +3 dBm. Its common-emitter V_CE peaks at 1.41 V at tt and
+1.54 V at ff_cold, above the 1.4 V BVceo minimum and below the 1.6 V typical.
+BVceo holds for an open base, and these bases are driven from the match, so
+the limit that applies lies between BVceo and BVcbo (4.8 V). This is listed
+as a weakness of the auxiliary's bias rather than met.
+
+Sizing on the extracted cell
+----------------------------
+
+The sweep below ran on signoff's extraction of three variants of the cell
+(10, 12 and 14 emitters a side) built at commit b8a13cb of a sizing branch
+that was not merged; the 14-emitter cell with its stabilisation scaled by 1.4
+is today's ``cascode_main`` without its bias network. The common-base row keeps
+the emitter count of the quads (2 x Nx5, Nx6 and Nx7 a side). The sweep used
+the benches of commit 37a673b: an ideal reference current into a
+diode-connected npn13G2 with the array's ballast, and ``VCB`` at an ideal
+1.7 V behind 100 ohm. Its scripts and run records are not kept in the
+repository, except ``doc/runs/cascode_study/combiner.py``.
+
+Gain is the differential transducer gain at 28 GHz behind an input L-match and a
+tank whose inductors have Q = 15 (a series R of omega L / Q), retuned for the
+loss by ``q15_gain.py`` from the sp bench's four-port. The Q = 15 inductors are
+bench stand-ins for the project's own inductor model, which does not exist yet.
+An ngspice sp deck with the same elements gave 10.78 dB on the 10-emitter cell
+at ss_hot against 10.79 dB from the script, and ``measure sp_tuned`` prints the
+same figure as ``gain_q15_db`` (``doc/benches.rst``). Psat is the
+largest output up to 4 dB of compression, interpolated to exactly 4 dB on the
+last segment, into 50 ohm a side behind the power bench's ideal tank and match.
+PAE at back-off is taken 6 dB below that Psat. The current figures are those of
+the worst common-emitter device at Psat.
+
+.. list-table:: Extracted cells, ss_hot
+   :header-rows: 1
+
+   * - emitters a side
+     - mA an emitter
+     - gain, Q = 15 dB
+     - K / common-mode K
+     - Psat dBm
+     - peak PAE %
+     - PAE at back-off %
+     - emitter peak / DC mA
+   * - 10
+     - 0.3 / 0.5 / 0.8
+     - 10.79 / 13.30 / 14.92
+     - 5.81 / 3.36, 4.11 / 2.47, 3.08 / 1.99
+     - 12.50 / 11.79 / 11.30
+     - 20.8 / 20.6 / 19.3
+     - 12.4 / 10.5 / 9.2
+     - 3.89 / 1.61 at 0.3 mA
+   * - 12
+     - 0.3 / 0.5 / 0.8
+     - 11.38 / 13.91 / 15.56
+     - 4.15 / 2.77, 2.82 / 2.06, 2.05 / 1.67
+     - 13.98 / 13.30 / 12.80
+     - 25.2 / 24.7 / 23.2
+     - 14.7 / 12.8 / 10.3
+     - 3.87 / 1.60 at 0.3 mA
+   * - 14
+     - 0.3 / 0.5 / 0.8
+     - 11.87 / 14.42 / 16.09
+     - 3.16 / 2.31, 2.06 / 1.74, 1.42 / 1.42
+     - 15.07 / 14.42 / 14.00
+     - 28.7 / 28.2 / 26.8
+     - 16.6 / 14.6 / 11.2
+     - 3.82 / 1.57 at 0.3 mA
+
+.. list-table:: Extracted cells, ss_hot / tt / ff_cold
+   :header-rows: 1
+
+   * - emitters a side
+     - mA an emitter
+     - gain, Q = 15 dB
+     - Psat dBm
+   * - 10
+     - 0.3
+     - 10.79 / 13.48 / 16.37
+     - 12.50 / 13.01 / 13.31
+   * - 10
+     - 0.5
+     - 13.30 / 15.80 / 18.47
+     - 11.79 / 12.35 / not settled
+   * - 10
+     - 0.8
+     - 14.92 / 17.33 / 19.88
+     - 11.30 / 11.92 / 12.19
+   * - 12
+     - 0.3
+     - 11.38 / 14.10 / 17.01
+     - 13.98 / 14.58 / 14.93
+   * - 12
+     - 0.5
+     - 13.91 / 16.44 / 19.13
+     - 13.30 / 13.87 / 14.13
+   * - 12
+     - 0.8
+     - 15.56 / 17.98 / 20.54
+     - 12.80 / 13.70 / 13.55
+   * - 14
+     - 0.3
+     - 11.87 / 14.63 / 17.55
+     - 15.07 / 15.78 / 16.24
+   * - 14
+     - 0.5
+     - 14.42 / 16.98 / 19.68
+     - 14.42 / 15.09 / 15.83
+   * - 14
+     - 0.8
+     - 16.09 / 18.53 / 21.10
+     - 14.00 / 14.89 / 14.78
+   * - 14, network scaled
+     - 0.5
+     - 14.20 / 16.72 / 19.38
+     - 14.14 / 14.76 / 15.43
+
+The power bench did not settle for 10 emitters at 0.5 mA at ff_cold, even
+with 72 periods of warm-up and four passes.
+The gain rises by 2.5 dB from 0.3 to 0.5 mA an emitter and by 0.5 to 0.6 dB for
+two more emitters. The extracted input is 3.0 to 4.6 ohm a side at ss_hot and
+1.7 to 2.7 ohm at ff_cold, so the Q = 15 match alone costs 2.5 to 2.7 dB against
+the ideal one. Psat under the 4 dB rule falls as the quiescent current rises,
+because the small-signal gain it is referred to rises while the saturated output
+hardly moves. Every emitter's peak current at Psat stays between 3.3 and 4.2 mA,
+above the model's fitted 3 mA as before, and its DC current stays at or below
+1.72 mA, far from ICMAX.
+
+Stability decides the size. At the quiescent point every cell keeps K and
+common-mode K above 1 except 14 emitters at 0.8 mA (K 0.98 at tt, and K 0.90
+and common-mode K 0.89 at ff_cold). At higher current an emitter the network drawn for 10 emitters does not
+hold the larger cells:
+
+.. list-table:: Least K / common-mode K from 1 to 80 GHz, extracted cells
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - 1 mA
+     - 1.5 mA
+     - 2 mA
+   * - 10 emitters
+     - ff_cold
+     -
+     -
+     - 1.99 / 1.08
+   * - 12 emitters
+     - ff_cold
+     - 1.36 / 1.01
+     - 1.24 / 0.91
+     - 1.19 / 0.86
+   * - 12 emitters
+     - tt
+     -
+     - 1.16 / 1.15
+     - 1.08 / 1.10
+   * - 14 emitters
+     - ff_cold
+     - 0.82 / 0.83
+     - 0.74 / 0.75
+     - 0.71 / 0.72
+   * - 14 emitters
+     - tt
+     - 0.84 / 1.07
+     - 0.68 / 0.97
+     - 0.62 / 0.93
+   * - 14 emitters, network scaled by 1.4
+     - ff_cold
+     - 2.16 / 1.06
+     - 1.98 / 0.95
+     - 1.90 / 0.90
+   * - 14 emitters, network scaled by 1.4
+     - tt
+     - 2.14 / 1.37
+     - 1.84 / 1.23
+     - 1.70 / 1.18
+
+The scaled 14-emitter cell scales the neutralisation to 11.6 fF and the output RC to
+357 ohm and 0.7 pF. It restores the differential K and costs 0.2 dB of gain behind the Q = 15
+tank (14.20 dB at ss_hot and 0.5 mA) and 0.5 dB into 100 ohm without it, but its
+common-mode K still falls below 1 at ff_cold above about 1.3 mA an emitter. The main's mean current at
+Psat is 1.42 to 1.58 mA an emitter, so the 14-emitter main still needs a
+common-mode fix at ff_cold. The auxiliary, whose mean current at Psat is about
+2 mA, can only be the 10-emitter cell today.
+
+The halved main
+---------------
+
+The layout generator refuses 5 emitters a side (the count must be even). It
+also refuses 6: two Nx3 common-base devices a side do not fit over the array,
+and with one Nx6 or two Nx2 and a narrower bypass the output RC shorts
+``OUT_P`` to ``VSS``, and with a smaller output capacitor ``CE`` shorts to
+``VSS``. The halved copies were therefore simulated on the schematic, with the
+cell's own stabilisation and a 4 nH feed for 5 emitters (with 2 nH its input
+resistance is 52 ohm a side, above the source). Their Psat on the schematic is
+within 0.2 dB of the extracted cell's at 10 emitters (12.37 against 12.50 dBm at
+ss_hot).
+
+The Doherty Psat follows from the main's fundamental load current into 50 ohm a
+side, because the combining node's voltage is Z_T1 times that current. The
+lossless figure is 100 ohm times the current squared. The Q = 15 figure solves
+the lossy combiner for the same current and is 1.3 dB lower: 0.94 dB is lost in
+the sections, and the rest because they present 44 ohm instead of 50 to the
+main.
+
+.. list-table:: Doherty Psat implied by the main, 50 ohm a side
+   :header-rows: 1
+
+   * - main
+     - mA an emitter
+     - ss_hot dBm
+     - tt dBm
+     - ff_cold dBm
+   * - 14 emitters (network scaled), extracted
+     - 0.5
+     - 17.11 / 15.81
+     - 17.73 / 16.43
+     - 18.41 / 17.10
+   * - 7 emitters, schematic
+     - 0.5
+     - 11.67 / 10.36
+     - 11.95 / 10.64
+     - 12.88 / 11.57
+   * - 10 emitters, extracted
+     - 0.3
+     - 15.47 / 14.17
+     - 15.99 / 14.68
+     - 16.29 / 14.98
+   * - 5 emitters, schematic
+     - 0.3
+     - 9.18 / 7.88
+     - 9.73 / 8.43
+     - 10.31 / 9.01
+   * - 6 emitters, schematic
+     - 0.3
+     - 10.83 / 9.52
+     - 11.51 / 10.21
+     - 11.88 / 10.57
+
+Each entry is lossless / behind the Q = 15 combiner. The halved main stays
+below 14 dBm at every corner for both sizes, so the named fault is caught. Into
+100 ohm a side the 5-emitter copy gives 8.45 / 8.94 / 9.46 dBm (ss_hot / tt /
+ff_cold) and the 6-emitter copy 10.07 / 10.72 / 11.01 dBm.
+
+Doherty budgets at ss_hot
+-------------------------
+
+``doc/runs/cascode_study/combiner.py`` builds the sections from their elements with ABCD matrices: the
+coils at Q = 15 as a series R, every MIM as the kit's ``cap_cmim`` (55 mohm in
+series, so a Q of about 900 for 114 fF), the auxiliary's off-state output
+admittance taken from its sp run at 3.7 uA an emitter (2.0 mS and 44 fF a side,
+mostly the output RC), a 1 nH VCC feed coil a side at the combining node with its
+susceptance tuned out, and a 2 pF output block. The main's own output
+capacitance (43 to 57 fF a side) is taken into the first 114 fF MIM, so its gain
+figure below has no tank coil. A budget script of the study, not kept, adds
+the cells.
+
+.. list-table:: Small-signal gain, ss_hot, Q = 15
+   :header-rows: 1
+
+   * - stage
+     - dB
+   * - input DC block and two-section match, 50 to 25 ohm a side
+     - -0.42
+   * - split, half to the auxiliary
+     - -3.01
+   * - main, 14 emitters with scaled network, 0.5 mA, Q = 15 L-match, into 100 ohm
+     - +16.65
+   * - T1 section at back-off
+     - -0.75
+   * - off auxiliary and VCC feed at the combining node
+     - -0.26
+   * - T2 section and output block
+     - -0.60
+   * - Doherty stage
+     - 11.61
+
+The same chain gives 8.36 dB with today's 10-emitter main at 0.3 mA, so the
+budget misses the 12 dB row by 3.6 dB, of which the extracted input's Q = 15
+match takes 2.5 dB. The levers, each with its cost:
+
+.. list-table:: Levers for the gain row, ss_hot, Q = 15
+   :header-rows: 1
+
+   * - lever
+     - Doherty gain dB
+     - PAE at back-off %
+     - cost
+   * - 10 emitters, 0.3 / 0.5 / 0.8 mA
+     - 8.36 / 10.87 / 12.50
+     - 10.5 / 9.8 / 8.9
+     - Psat 14.3 / 13.1 / 12.5 dBm
+   * - 14 emitters, 0.3 / 0.5 / 0.8 mA
+     - 9.54 / 12.10 / 13.78
+     - 15.1 / 13.5 / 11.3
+     - K below 1 above 1 mA, and at 0.8 mA at quiescence
+   * - base resistors 30 ohm instead of 60, 10 emitters, schematic
+     - +0.43
+     -
+     - common-mode K 0.95 at ff_cold and 2 mA (1.20 with 60 ohm)
+   * - split 60 / 40 and 2/3 / 1/3 (14 emitters, scaled network, 0.5 mA)
+     - 12.40 / 12.86
+     - 12.0 / 11.7
+     - Psat 14.76 / 14.32 dBm, because the auxiliary gets 1.8 and 3.0 dB less drive
+
+A resistor of about 34 ohm (w = 5.88 um, l = 0.5 um) is the narrowest that the
+array generator draws; it gives +0.50 dB and common-mode K 0.97 at ff_cold and
+2 mA. The base resistors therefore stay at 60 ohm.
+
+.. list-table:: PAE budget, ss_hot, Q = 15
+   :header-rows: 1
+
+   * - item
+     - back-off
+     - Psat
+   * - combiner sections and node
+     - 1.61 dB (T1 0.75, node 0.26, T2 0.60)
+     - 0.94 dB (T1 0.63 on the main's share, T2 0.65)
+   * - drive lost ahead of the main (input match, split, Q = 15 L-match)
+     - 5.38 dB
+     - 5.38 dB
+   * - main, 14 emitters (scaled), 0.5 mA
+     - 51.9 mW DC
+     - 90.5 mW DC, sees 67 ohm
+   * - auxiliary, 10 emitters, class C
+     - 5.3 mW DC
+     - 36.6 mW DC, 0.49 of the main's current
+   * - Doherty output and PAE
+     - 8.74 dBm, 12.0 %
+     - 14.76 dBm, 20.0 % (peak 20.3 %)
+   * - row and margin
+     - 10 %, +2.0 points
+     - Psat 14 dBm +0.76 dB, peak PAE 18 % +2.3 points, gain 12 dB +0.4 dB
+
+The auxiliary's class-C behaviour comes from the cell run with 3.7 uA an
+emitter at its reference (0.631 V at ss_hot) into 50 ohm a side behind the
+bench's ideal match. The main's current and DC power between
+back-off and Psat are blended from its 50 and 100 ohm runs by the impedance that
+the combiner gives it. The auxiliary already conducts 8 dB below the main's
+full drive, so it draws 5 to 15 mW at back-off, which costs 1.2 to 4.3 points of
+back-off PAE. With the combiner coils at Q = 20 the two sections alone lose
+1.02 dB at back-off and 0.69 dB at Psat, against 1.33 and 0.90 dB at Q = 15.
+
+Chosen sizes
+------------
+
+The main is 14 emitters a side with its stabilisation scaled by 1.4 at 0.5 mA
+an emitter, the auxiliary is the 10-emitter cell in class C, the split is to
+give 60 % of the drive to the main, and the base resistors stay at 60 ohm. At
+ss_hot with Q = 15 coils the budget gives 12.4 dB of small-signal gain,
+14.8 dBm of Psat, 20.3 % peak PAE and 12.0 % at back-off, against the rows'
+12 dB, 14 dBm, 18 % and 10 %. The margins are thin (0.4 dB of gain), and the
+budget is made of single-cell runs and ABCD models, not a simulation of the
+Doherty stage, which comes with its own issue. The common-mode K of the main
+at ff_cold between 1.2 and 1.6 mA an emitter (0.95 at 1.5 mA, its mean
+current at Psat) is the open item of this choice, held by the rows
+``k_min_drive`` and ``k_cm_min_drive``.
 
 Stabilisation
 -------------
+
+The network was designed on the 10-emitter cell, today's auxiliary, and the
+figures of this section and the next three were taken on that cell. The
+main's network is the same network scaled by 14/10.
 
 The bare cell is almost lossless at both ports (abs S11dd 0.99 and abs S22dd
 0.997 at 6 GHz), so its tiny reverse transmission is enough to take Rollett K
@@ -309,120 +860,60 @@ ss_hot below 12 dB. None was therefore added to the cell. The cure that
 costs nothing at 28 GHz is a shorter collector loop: the study found that
 about 2.5 pH a side holds the bracket.
 
-Power into R_L
---------------
+Stability past 80 GHz
+---------------------
 
-.. list-table:: ``signoff run signoff/cascode.toml`` at commit 976a290, extracted cell
-   :header-rows: 1
+The kit's HBT model card (``sg13g2_hbt_mod.lib``, its valid-range header)
+states ic below 3 mA x Nx, vbe 0.65 to 0.96 V, vce 0.4 to 2.0 V, -40 to
+125 C and Nx 1 to 10, and no upper frequency. The kit's PDF documents were not
+searched, because their text could not be extracted without a PDF tool. The
+sp bench therefore sweeps on to 200 GHz, a bound chosen here, and the rows
+``k_wide``, ``k_wide_aux`` and ``k_wide_hot`` count the points above 80 GHz
+where a mode is not unconditionally stable while it can give power gain
+(``doc/benches.rst``).
 
-   * - corner
-     - psat_dbm
-     - pae_peak_pct
-     - pae_bo6_pct
-   * - tt
-     - 13.47
-     - 22.8
-     - 13.5
-   * - ss_hot
-     - 13.03
-     - 20.8
-     - 13.2
-   * - ff_cold
-     - 13.77
-     - 23.8
-     - 14.6
+On signoff's extraction of the 10-emitter cell of commit 37a673b, only
+ff_cold at 2 mA an emitter fell below K = 1 up there, and only in the
+differential mode: from 133 to 180 GHz with a least K of 0.815 at 158 GHz,
+and from 113 to 178 GHz with a least K of 0.56 at 149 GHz once the collector
+risers were drawn. U is negative at the K minimum (the two-port is active
+there) and positive elsewhere in that span, so these points count under the
+rule. Common-mode K stayed at 1.33 or above. The extraction holds no series L
+or R, so up there the figures leave out every loop of `Loop inductance`_, the
+series inductance of the MIMs (about 17 pH for the bypass in the kit's RF MIM
+model), the bypass's self-resonance, which 2 to 4 pH would put at 115 to
+160 GHz, and the skin effect. The figures above 80 GHz are optimistic for
+that reason.
 
-The stabilisation costs about 1.3 dB of Psat against the bare cell (14.77 dBm
-on the schematic at tt with the bias below): the output RC takes about 10 % of
-the output current and the base resistors lower the drive. At ff_cold the
-bench needs 36 periods before its first window, because the extracted input
-is near 3 ohm a side and the ideal match around it rings for about 6 periods.
+MIMs of the RF paths
+--------------------
 
-Bias
-----
+The kit has two MIMs. ``cap_cmim`` is a capacitor with 55 mohm in series and
+no inductance. ``cap_rfcmim`` adds the plate and feed inductance and
+resistance, a skin-effect branch and the substrate network under a PWell
+block, for w and l from 7 to 75 um. For the 27.3 x 23.4 um bypass with a 2 um
+feed its model gives about 10.2 pH of plate, 6.6 pH of feed and 0.95 ohm,
+which is the inductance the extraction cannot see. Its LVS recognition in the
+kit's deck needs the PWell block and a substrate ring around the capacitor.
+The cells still use ``cap_cmim`` everywhere, with the loop bench standing in
+for the missing inductance. The bypass and the output RC capacitor are
+candidates for ``cap_rfcmim``, which needs that layout and a model of the
+feed that the extraction does not count twice. The neutralisation capacitors
+(2.3 and 2.72 um) are below its 7 um minimum and stay ``cap_cmim``.
 
-A schematic study of the bias networks, with the bare cell (commit 6b5b7fb)
-in the power bench, gave the following. Its decks are not kept in the
-repository, and its networks are not drawn in the cell yet.
+Floating nets of the extraction
+-------------------------------
 
-The common-base bases draw far less than the plan's 1.6 mA source and 1.0 mA
-sink: at most 0.23 mA sourced at ss_hot and 0.007 mA sunk at ff_cold for this
-cell, and 0.61 mA and 0.065 mA for 20 emitters a side. Psat moves about 1 dB
-for 100 mV of V_B2 near 1.7 V, and a divider at a fixed ratio of VCC loses
-1.3 dB at ss_hot through its lower VCC alone. Plain rppd dividers of 250 and
-100 ohm Thevenin cost 1.7 and 1.4 dB of Psat at ss_hot and 4 to 14 mW. The
-chosen network takes V_B2 one V_BE below VCC: two diode-connected npn13G2
-(Nx = 10) from VCC into a 6.9 kohm rppd sink, with 2 x 1.36 pF of MIM on
-``VCB``. It gives V_B2 of 1.77, 1.70 and 1.82 V (tt, ss_hot, ff_cold), droops
-20 mV at full drive at ss_hot, draws 0.66 to 1.07 mW, and sinks up to its
-0.25 mA of idle current. V_B2 must stay below about 1.9 V at ff_cold, where
-the common-emitter V_CE peak would pass BVceo.
-
-The common-emitter bases are fed by a reference emitter with the cell's
-ballast, a beta-helper follower (Nx = 2, with a diode-connected Nx = 2 in its
-collector to keep its V_CE near 0.85 V) and a 50 ohm, 1.36 pF filter into the
-2 nH feeds. It holds 0.281 to 0.286 mA an emitter over the corners and costs
-0.02 dB of Psat and 0.3 to 0.5 points of PAE against a stiff reference. A plain
-mirror from VDD_BIAS fails at ss_hot, where the 0.57 mA of base current at
-Psat exceeds the 0.3 mA reference. The reference collector sits at 1.54 to
-1.74 V, above VDD_BIAS, so how the PA's IREF port delivers the reference is
-still to be designed.
-
-Sizing and the halved main
---------------------------
-
-With the bias above on the bare cell (the same study, schematic, power
-bench):
-
-.. list-table::
-   :header-rows: 1
-
-   * - emitters a side
-     - Psat dBm (tt / ss_hot / ff_cold)
-     - peak PAE %
-     - PAE at 6 dB back-off %
-     - peak / DC mA an emitter at Psat, tt
-   * - 5
-     - 9.15 / 7.80 / 10.20
-     - 13.7 (tt)
-     -
-     - 4.55 / 2.27
-   * - 8
-     - 12.98 / 11.46 / 14.15
-     - 22.7 / 19.2 / 25.4
-     - 13.5 / 11.1 / 16.8
-     - 4.36 / 2.12
-   * - 10
-     - 14.77 / 13.63 / 16.01
-     - 28.2 / 24.4 / 32.1
-     - 16.2 / 14.9 / 20.2
-     - 4.28 / 2.04
-   * - 12
-     - 16.06 / 14.96 / 17.29
-     - 32.9 / 29.0 / 36.6
-     - 19.1 / 17.7 / 22.9
-     - 4.20 / 1.96
-   * - 14
-     - 16.94 / 15.90 / 18.11
-     - 36.1 / 32.4 / 39.2
-     - 21.2 / 19.8 / 25.0
-     - 4.11 / 1.89
-
-The peak current of an emitter at Psat stays near 4.2 mA at tt for every
-count, above the model's fitted 3 mA (finding R9), because it is set by the
-common-emitter device's headroom under V_B2, not by the count: it is 3.2 mA
-at V_B2 = 1.5 V and 5.1 mA at 2.0 V. Holding 3 mA would need V_B2 near
-1.45 V and cost more than 2 dB of Psat. Every emitter's DC current stays
-below ICMAX (3.5 mA) at ff_cold, at most 2.44 mA for 8 a side.
-
-The halved main (5 a side) is current-limited: its fundamental current is
-0.52 of the full cell's into either 50 or 100 ohm a side. In a lossless
-Doherty the load voltage is Z_T1 times the main's current, so the PA's Psat
-with this main is estimated at 12.1, 10.7 and 13.1 dBm at tt, ss_hot and
-ff_cold, below the 14 dBm row at every corner. This is an estimate from the
-cell, not a simulation of the Doherty stage, which does not exist yet. With
-5 emitters a side the bench's tuning also needed 4 nH feeds, because with
-2 nH the input resistance (96 ohm a side) was above the source.
+signoff's extraction of the 10-emitter cell holds 42 nets tied to ground
+through 1e15 ohm. Each is the body node of one rppd instance (20 ballasts, 20
+base resistors and the two output resistors), which Magic's flat extraction
+writes for the rppd PCell. They are extraction leftovers of the PCell, not
+shields or rings, so no layout change was made. Their coupling summed over
+all 42 is 26.9 fF to ``VSS``, 1.66 fF to ``IN_N``, 1.34 fF to ``IN_P`` and
+0.59 fF to each output; the largest to a signal pin is 591 aF (an output
+resistor's body to ``OUT_N``). Tying every body to ``VSS`` in a copy of the
+netlist moved K by at most 0.02 and the tuned gain by at most 0.024 dB (tt
+and ff_cold at 2 mA an emitter), so they are harmless to the figures.
 
 Emitter current spread
 ----------------------

@@ -6,22 +6,20 @@ PORTS = ["VCC", "IREF", "VBB", "VCB", "VSS"]
 CURRENTS = {"VCC": 2.0, "VSS": 2.0, "VF": 1.0, "B2": 1.0, "VCB": 1.0}
 
 
-def reference(base_net):
+def reference(base_net, cascode_base):
     return [
         npn13g2("QREF", "CREF", "BREF", "EREF", "VSS"),
         rppd("RREFE", "EREF", "VSS", "VSS", 4, 0.5),
         rppd("RREFB", base_net, "BREF", "VSS", 4, 0.655),
-        # cascode on VCB keeps the reference's V_CE near the array's
-        npn13g2("QREFC", "IREF", "VCB", "CREF", "VSS"),
+        # the cascode keeps the reference's V_CE near the array's
+        npn13g2("QREFC", "IREF", cascode_base, "CREF", "VSS"),
     ]
 
 
-def follower():
-    return [
-        # the diode in the follower's collector holds its V_CE low
+def follower(collector, pull_down):
+    return collector + [
         npn13g2("QF", "CF", "IREF", "VF", "VSS", nx=2),
-        npn13g2("QFD", "VCC", "VCC", "CF", "VSS", nx=2),
-        rppd("RPULL", "VF", "VSS", "VSS", 0.5, 10),
+        rppd("RPULL", "VF", "VSS", "VSS", 0.5, pull_down),
         cmim("CREF", "IREF", "VSS", 10, 10),
         # the filter MIM stays on the follower side: on VBB it took common-mode K to 0.48 near 15 GHz
         cmim("CF", "VF", "VSS", 30, 30),
@@ -43,7 +41,9 @@ def common_base():
 
 
 def main_bias():
-    return reference("VF") + follower() + common_base()
+    # the diode in the follower's collector holds its V_CE low
+    diode = [npn13g2("QFD", "VCC", "VCC", "CF", "VSS", nx=2)]
+    return reference("VF", "VCB") + follower(diode, 10) + common_base()
 
 
 def aux_bias():
@@ -54,4 +54,7 @@ def aux_bias():
         # without COFF the follower loop rings near 1 GHz
         cmim("COFF", "VF", "JOFF", 10, 10),
     ]
-    return reference("JOFF") + offset + follower() + common_base()
+    # class C leaves the follower 0.2 V more V_CE, taken up by RFC at its own idle current
+    diode = [npn13g2("QFD", "VCC", "VCC", "CFD", "VSS", nx=2), rppd("RFC", "CFD", "CF", "VSS", 0.5, 1.675)]
+    # with its base on VCB the aux cascode's collector junction opened by 0.5 V at ff, 85 C
+    return reference("JOFF", "IREF") + offset + follower(diode, 4.925) + common_base()

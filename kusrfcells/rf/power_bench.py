@@ -135,6 +135,8 @@ class Bench:
         self.log = []
         self.tuned = None
         self.vref = None
+        # Sparse 1.3 fills in three to four times on the extracted cells' coupling capacitors
+        self.solver = "klu"
 
     def node(self, hbt, net):
         if not hbt.path:
@@ -166,6 +168,8 @@ class Bench:
         return [f".include {self.header.resolve()}", f".include {self.netlist.resolve()}"]
 
     def deck(self, amp, periods, presets):
+        if self.solver not in ("klu", "sparse"):
+            raise BenchError(f"unknown solver {self.solver!r}, expected klu or sparse")
         step = self.period / self.plan["points_per_period"]
         tuned = self.tuned
         lines = [f"power bench {self.plan['cell']}"] + self.includes() + [
@@ -177,6 +181,8 @@ class Bench:
         # no presets: the operating point finds each device's own DC temperature
         for hbt in self.hbts if presets is not None else []:
             lines.append(f".ic v({self.thermal(hbt)})={presets[hbt.key]:.6g}")
+        if self.solver == "klu":
+            lines.append(".option klu")
         vectors = " ".join(self.vectors())
         lines += [
             ".control",
