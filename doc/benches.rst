@@ -15,22 +15,25 @@ is bounded by a count of periods, passes or levels, never by time.
 Bias of the cascode benches
 ---------------------------
 
-The common-emitter bases of ``cascode_main`` are fed from a bench reference: a
-0.3 mA ideal current (``iref_ce``, unless a row sets it) into one
-diode-connected npn13G2 (Nx = 1) with the cell's own rppd ballast, so the
-quiescent current of about 0.3 mA an emitter follows the corner (5.6 to 5.9 mA
-for the whole cell over the three corners in
-``signoff sim signoff/cascode.toml sp``). The common-base bases sit at 1.7 V
-from a source behind 100 ohm, about the output resistance of the bias stack of
-the cascode study, so that the cell's own bypass grounds them at RF. With an
-ideal source at the pin the bypass changed no figure, and a few pH in its
-branch could have gone unseen (design review C3). The reference stands in for
-the HBT reference mirrors that the cascode design study adds to the cell.
+The cascode cells carry their own bias networks, so a bench only supplies
+what the PA's surroundings will: VCC, a reference current into ``IREF`` and
+inductive feeds from ``VBB`` to the bases. The reference current is an ideal
+source from VCC (``iref_ce``: 0.5 mA for ``cascode_main``, 0.3 mA for
+``cascode_aux``), so its power counts in VCC's DC power, and the feeds are
+ideal 2 nH chokes. ``VCB`` is an inner net, printed as ``vcb_v`` from the
+label that the layout draws on it.
+
+The auxiliary's class-C network cannot hold its array at the current it draws
+under drive, so ``benches/cascode_aux_on_sp.sp`` holds the bases from an ideal
+bench reference instead (``iref_on`` into a diode-connected npn13G2 with the
+array's ballast), with ``VBB`` left open and ``VCB`` still from the cell's own
+regulator. ``benches/cascode_aux_sp.sp`` takes the auxiliary at its own
+quiescent point.
 
 S-parameter bench
 -----------------
 
-``benches/cascode_sp.sp`` has four 50 ohm ports at the cell's pins (port 1
+``benches/cascode_sp.sp`` (and the two auxiliary decks) has four 50 ohm ports at the cell's pins (port 1
 ``IN_P``, 2 ``OUT_P``, 3 ``IN_N``, 4 ``OUT_N``) behind 1 F blocks and 1 uH
 feeds, and sweeps 1 to 80 GHz in 1 GHz steps, 26 to 30 GHz in 50 MHz steps and
 81 to 200 GHz in 1 GHz steps.
@@ -135,18 +138,21 @@ Power bench
 
 The plan file (``benches/plans/cascode_main.json``) holds the cell, the bench
 circuit, the supplies and the drive plan. The bench first runs the sp deck at
-the corner and takes from it the tuning and the reference's base voltage. The
-transient circuit (``benches/cascode_power.cir``) then drives the cell from a
-100 ohm differential source through the tuned input match and a 0.3 pF series
-block (taken out of the match's inductor), holds the bases at the reference
-voltage through 2 nH feeds, and loads each collector with its tank inductor
-from VCC and 50 ohm.
+the corner and takes the tuning from it. The transient circuit
+(``benches/cascode_power.cir``) then drives the cell from a 100 ohm
+differential source through the tuned input match and a 0.3 pF series block
+(taken out of the match's inductor), biases it as the sp deck does (the
+cell's own networks, the reference current from VCC and 2 nH chokes from
+``VBB``), and loads each collector with its tank inductor from VCC and
+50 ohm. Blocks and feeds are kept small, and the output blocks never recharge
+because the tank holds every collector at VCC.
 
-The bases are held stiff in the transient because a current-fed reference let
-them sag by 36 mV under drive and settle over 40 periods, in a run of the
-schematic at tt and -4 dBm. Blocks and feeds are
-kept small for the same reason, and the output blocks never recharge because
-the tank holds every collector at VCC.
+The transients use KLU (``.option klu``), which the kit's ``.spiceinit``
+leaves off. On the extracted cells Sparse 1.3 fills in three to four times
+more on the coupling capacitors, and
+``tests/test_power_bench.py::test_klu_and_sparse_agree_on_the_extracted_cell``
+holds one drive of the extracted ``cascode_main`` at tt to the same Pout and
+DC power within 0.1 % under both solvers. The sp decks stay on Sparse.
 
 Each drive level is one or more transients of at most 96 periods (36 before
 the first window, then two windows of 20 whose starts are 40 apart) with a

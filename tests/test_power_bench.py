@@ -105,7 +105,9 @@ def stand_in(hbts):
     """A bench with its plan and devices but no ngspice, for synthetic records."""
     bench = Bench.__new__(Bench)
     bench.plan = {"window_periods": 20, "load": ["load_p", "load_n"], "supplies": {"VCC": "vcc"},
-                  "current_supplies": {}, "r_load": 100}
+                  "current_supplies": {}, "r_load": 100, "bias_nodes": []}
+    bench.instance = "xdut"
+    bench.bias_presets = {}
     bench.f0 = F0
     bench.period = PERIOD
     bench.ports = {"in": "in_p", "out": "out_p", "vcb": "vcb", "vss": "0"}
@@ -246,3 +248,26 @@ def test_unknown_solver_fails(tmp_path):
     bench.solver = "nokit_solver"
     with pytest.raises(BenchError, match="unknown solver"):
         bench.deck(1.0, 10, None)
+
+
+def test_bias_nodes_map_ports_and_inner_nets():
+    bench = stand_in([Hbt("xq1", "mid", "in", "em", 1, "xdut")])
+    bench.plan["bias_nodes"] = ["BIAS_B2", "in", "bias_vf"]
+    assert bench.bias_nodes() == ["xdut.bias_b2", "in_p", "xdut.bias_vf"]
+    assert bench.vectors()[-3:] == ["v(xdut.bias_b2)", "v(in_p)", "v(xdut.bias_vf)"]
+
+
+def test_bias_presets_go_into_the_next_deck(tmp_path):
+    plan = json.loads((ROOT / "benches" / "plans" / "cascode_main.json").read_text())
+    bench = stand_in([Hbt("xq1", "mid", "in", "em", 1, "xdut")])
+    bench.plan.update({key: plan[key] for key in ("cell", "points_per_period", "cblock")})
+    bench.header = bench.netlist = tmp_path / "n.spice"
+    bench.circuit = tmp_path / "c.cir"
+    bench.tuned = tuning.Tuning(28e9, 1e-9, 1e-10, 1e-13, 10.0, 5 - 30j)
+    bench.vref = 0.8
+    bench.solver = "klu"
+    assert ".ic v(xdut.vcb)" not in bench.deck(1.0, 10, None)
+    bench.bias_presets = {"xdut.vcb": 1.7512, "iref": 1.61}
+    text = bench.deck(1.0, 10, None)
+    assert ".ic v(xdut.vcb)=1.7512" in text and ".ic v(iref)=1.61" in text
+    assert text.index(".ic v(xdut.vcb)") < text.index(".control")

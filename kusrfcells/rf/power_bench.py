@@ -110,7 +110,7 @@ class Bench:
         for key in ("cell", "circuit", "sp_deck", "cblock", "instance", "nodes", "f0", "r_source", "r_load",
                     "load", "supplies", "current_supplies",
                     "levels_dbm", "step_db", "max_levels", "compression_db", "points_per_period",
-                    "warm_periods", "window_periods", "spacing_periods", "max_passes"):
+                    "warm_periods", "window_periods", "spacing_periods", "max_passes", "bias_nodes"):
             if key not in self.plan:
                 raise BenchError(f"{plan_path}: no '{key}'")
         self.header = Path(header)
@@ -137,6 +137,7 @@ class Bench:
         self.vref = None
         # Sparse 1.3 fills in three to four times on the extracted cells' coupling capacitors
         self.solver = "klu"
+        self.bias_presets = {}
 
     def node(self, hbt, net):
         if not hbt.path:
@@ -162,7 +163,16 @@ class Bench:
         names += [f"v({self.thermal(hbt)})" for hbt in self.hbts]
         names += [self.probe(hbt) for hbt in self.hbts]
         names += [self.probe(hbt, "ic") for hbt in self.hbts]
+        names += [f"v({node})" for node in self.bias_nodes()]
         return names
+
+    def bias_nodes(self):
+        """Bench nodes of the plan's slow bias nets: the cell's ports by their bench names, inner nets by path."""
+        nodes = []
+        for net in self.plan["bias_nodes"]:
+            net = net.lower()
+            nodes.append(self.ports[net] if net in self.ports else f"{self.instance}.{net}")
+        return nodes
 
     def includes(self):
         return [f".include {self.header.resolve()}", f".include {self.netlist.resolve()}"]
@@ -181,6 +191,9 @@ class Bench:
         # no presets: the operating point finds each device's own DC temperature
         for hbt in self.hbts if presets is not None else []:
             lines.append(f".ic v({self.thermal(hbt)})={presets[hbt.key]:.6g}")
+        # the bias networks settle over tens of periods, so a pass starts them where the last one ended
+        for node, value in sorted(self.bias_presets.items()):
+            lines.append(f".ic v({node})={value:.6g}")
         if self.solver == "klu":
             lines.append(".option klu")
         vectors = " ".join(self.vectors())
@@ -264,6 +277,8 @@ class Bench:
                 stop = power.dc(time, trace, self.f0, width, late_end)
                 targets[hbt.key] = power.thermal_target(start, stop, late_end - early_end, hbt.tau)
                 present[hbt.key] = stop
+            self.bias_presets = {node: power.dc(time, waves[f"v({node})"], self.f0, width, late_end)
+                                 for node in self.bias_nodes()}
             electrical = power.settled(early, late)
             thermal = power.thermal_converged(targets, present)
             moves = power.settle_moves(early, late)
