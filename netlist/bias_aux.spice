@@ -17,8 +17,8 @@ XRF VF VBB VSS rppd w=4u l=1.27u m=1 b=0
 XRB2FEED VCC B2 VSS rppd w=2u l=9.84u m=1 b=0
 XQB2D B2 B2 B2L VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQB2 B2L B2M VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XRB2TOP B2L B2M VSS rppd w=0.5u l=3.625u m=1 b=0
+XRB2TOP B2L B2M VSS rppd w=0.5u l=1.7u m=1 b=0
 XRB2BOT B2M VSS VSS rppd w=0.5u l=19.19u m=1 b=0
 XCB2 B2 VSS cap_cmim w=10u l=10u m=1
-XRB2 B2 VCB VSS rppd w=4u l=1.27u m=1 b=0
+XRB2 B2 VCB VSS rppd w=4u l=2.81u m=1 b=0
 .ends bias_aux

@@ -17,10 +17,10 @@ XT0RF VF_0 VBB_0 VSS rppd w=4u l=1.27u m=1 b=0
 XT0RB2FEED VCC_0 B2_0 VSS rppd w=2u l=9.84u m=1 b=0
 XT0QB2D B2_0 B2_0 B2L_0 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XT0QB2 B2L_0 B2M_0 VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XT0RB2TOP B2L_0 B2M_0 VSS rppd w=0.5u l=3.625u m=1 b=0
+XT0RB2TOP B2L_0 B2M_0 VSS rppd w=0.5u l=1.7u m=1 b=0
 XT0RB2BOT B2M_0 VSS VSS rppd w=0.5u l=19.19u m=1 b=0
 XT0CB2 B2_0 VSS cap_cmim w=10u l=10u m=1
-XT0RB2 B2_0 VCB_0 VSS rppd w=4u l=1.27u m=1 b=0
+XT0RB2 B2_0 VCB_0 VSS rppd w=4u l=2.81u m=1 b=0
 XT1QREF CREF_1 BREF_1 EREF_1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XT1RREFE EREF_1 VSS VSS rppd w=4u l=0.5u m=1 b=0
 XT1RREFB JOFF_1 BREF_1 VSS rppd w=4u l=0.655u m=1 b=0
@@ -38,10 +38,10 @@ XT1RF VF_1 VBB_1 VSS rppd w=4u l=1.27u m=1 b=0
 XT1RB2FEED VCC_1 B2_1 VSS rppd w=2u l=9.84u m=1 b=0
 XT1QB2D B2_1 B2_1 B2L_1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XT1QB2 B2L_1 B2M_1 VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XT1RB2TOP B2L_1 B2M_1 VSS rppd w=0.5u l=3.625u m=1 b=0
+XT1RB2TOP B2L_1 B2M_1 VSS rppd w=0.5u l=1.7u m=1 b=0
 XT1RB2BOT B2M_1 VSS VSS rppd w=0.5u l=19.19u m=1 b=0
 XT1CB2 B2_1 VSS cap_cmim w=10u l=10u m=1
-XT1RB2 B2_1 VCB_1 VSS rppd w=4u l=1.27u m=1 b=0
+XT1RB2 B2_1 VCB_1 VSS rppd w=4u l=2.81u m=1 b=0
 XT2QREF CREF_2 BREF_2 EREF_2 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XT2RREFE EREF_2 VSS VSS rppd w=4u l=0.5u m=1 b=0
 XT2RREFB JOFF_2 BREF_2 VSS rppd w=4u l=0.655u m=1 b=0
@@ -59,10 +59,10 @@ XT2RF VF_2 VBB_2 VSS rppd w=4u l=1.27u m=1 b=0
 XT2RB2FEED VCC_2 B2_2 VSS rppd w=2u l=9.84u m=1 b=0
 XT2QB2D B2_2 B2_2 B2L_2 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XT2QB2 B2L_2 B2M_2 VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XT2RB2TOP B2L_2 B2M_2 VSS rppd w=0.5u l=3.625u m=1 b=0
+XT2RB2TOP B2L_2 B2M_2 VSS rppd w=0.5u l=1.7u m=1 b=0
 XT2RB2BOT B2M_2 VSS VSS rppd w=0.5u l=19.19u m=1 b=0
 XT2CB2 B2_2 VSS cap_cmim w=10u l=10u m=1
-XT2RB2 B2_2 VCB_2 VSS rppd w=4u l=1.27u m=1 b=0
+XT2RB2 B2_2 VCB_2 VSS rppd w=4u l=2.81u m=1 b=0
 XT3QREF CREF_3 BREF_3 EREF_3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XT3RREFE EREF_3 VSS VSS rppd w=4u l=0.5u m=1 b=0
 XT3RREFB JOFF_3 BREF_3 VSS rppd w=4u l=0.655u m=1 b=0
@@ -80,8 +80,8 @@ XT3RF VF_3 VBB_3 VSS rppd w=4u l=1.27u m=1 b=0
 XT3RB2FEED VCC_3 B2_3 VSS rppd w=2u l=9.84u m=1 b=0
 XT3QB2D B2_3 B2_3 B2L_3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XT3QB2 B2L_3 B2M_3 VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XT3RB2TOP B2L_3 B2M_3 VSS rppd w=0.5u l=3.625u m=1 b=0
+XT3RB2TOP B2L_3 B2M_3 VSS rppd w=0.5u l=1.7u m=1 b=0
 XT3RB2BOT B2M_3 VSS VSS rppd w=0.5u l=19.19u m=1 b=0
 XT3CB2 B2_3 VSS cap_cmim w=10u l=10u m=1
-XT3RB2 B2_3 VCB_3 VSS rppd w=4u l=1.27u m=1 b=0
+XT3RB2 B2_3 VCB_3 VSS rppd w=4u l=2.81u m=1 b=0
 .ends bias_aux_x4

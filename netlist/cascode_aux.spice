@@ -89,8 +89,8 @@ XBIASRF BIAS_VF VBB VSS rppd w=4u l=1.27u m=1 b=0
 XBIASRB2FEED VCC BIAS_B2 VSS rppd w=2u l=9.84u m=1 b=0
 XBIASQB2D BIAS_B2 BIAS_B2 BIAS_B2L VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XBIASQB2 BIAS_B2L BIAS_B2M VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XBIASRB2TOP BIAS_B2L BIAS_B2M VSS rppd w=0.5u l=3.625u m=1 b=0
+XBIASRB2TOP BIAS_B2L BIAS_B2M VSS rppd w=0.5u l=1.7u m=1 b=0
 XBIASRB2BOT BIAS_B2M VSS VSS rppd w=0.5u l=19.19u m=1 b=0
 XBIASCB2 BIAS_B2 VSS cap_cmim w=10u l=10u m=1
-XBIASRB2 BIAS_B2 VCB VSS rppd w=4u l=1.27u m=1 b=0
+XBIASRB2 BIAS_B2 VCB VSS rppd w=4u l=2.81u m=1 b=0
 .ends cascode_aux

@@ -581,6 +581,103 @@ at ff_cold between 1.2 and 1.6 mA an emitter (0.95 at 1.5 mA, its mean
 current at Psat) is the open item of this choice, held by the rows
 ``k_min_drive`` and ``k_cm_min_drive``.
 
+Crossings
+---------
+
+The sp and power benches were run once on the extracted cells with the drawn
+bias at the crossings that the corner ranges allow, with
+``signoff sim doc/runs/crossings.toml BENCH --corner NAME --samples 0`` at
+commit 4e5e4de (the corners are defined in that file). The main is at its
+0.5 mA quiescent point unless a current is given, and the auxiliary's figures
+are with its bases held at 2 mA an emitter by the ideal bench reference.
+
+.. list-table:: Main
+   :header-rows: 1
+
+   * - crossing
+     - gain Q = 15 dB
+     - K / K cm
+     - K / K cm at 1.5 mA
+     - failing points past 80 GHz at 1.5 mA
+     - Psat dBm
+     - peak / back-off PAE %
+     - collector peak / DC mA
+   * - ss, -40 C, 2.375 V
+     - 16.55
+     - 2.87 / 1.67
+     - 1.59 / 1.20
+     - 0
+     - 13.90
+     - 26.5 / 12.6
+     - 3.74 / 1.51
+   * - ff, 85 C, 2.375 V
+     - 16.92
+     - 3.87 / 1.90
+     - 1.70 / 1.18
+     - 25 (least K 0.90)
+     - 15.83
+     - 31.5 / 15.7
+     - 4.29 / 1.82
+   * - ff, 85 C, 2.625 V
+     - 16.92
+     - 4.03 / 1.95
+     - 1.90 / 1.23
+     - 0
+     - 16.70
+     - 31.8 / 16.4
+     - 4.57 / 1.91
+   * - hbt wcs, res and cap bcs
+     - 15.42
+     - 3.97 / 2.12
+     - 2.22 / 1.47
+     - 0
+     - 14.80
+     - 26.7 / 13.4
+     - 4.02 / 1.69
+   * - hbt bcs, res and cap wcs
+     - 17.81
+     - 2.63 / 1.56
+     - 1.25 / 0.99
+     - 91 (least K -0.40)
+     - 16.03
+     - 32.2 / 16.2
+     - 4.45 / 1.85
+
+.. list-table:: Auxiliary at 2 mA an emitter
+   :header-rows: 1
+
+   * - crossing
+     - K / K cm
+     - failing points past 80 GHz
+   * - ss, -40 C, 2.375 V
+     - 1.65 / 1.24
+     - 0
+   * - ff, 85 C, 2.375 V
+     - 1.59 / 1.25
+     - 39 (least K 0.77)
+   * - ff, 85 C, 2.625 V
+     - 1.78 / 1.31
+     - 24 (least K 0.91)
+   * - hbt wcs, res and cap bcs
+     - 2.19 / 1.60
+     - 0
+   * - hbt bcs, res and cap wcs
+     - 1.19 / 0.97
+     - 93 (least K -0.41)
+
+The bias holds at every crossing (the main's ``VCB`` at 1.71 to 1.94 V
+there). Three cases miss rows of the cell. The main's Psat at ss, -40 C,
+2.375 V is 13.90 dBm against the 14 dBm row. The fast HBT with slow passives
+takes the main's common-mode K at 1.5 mA to 0.99, and the auxiliary's at
+2 mA to 0.97. At high current the fast-HBT crossings are unstable between
+about 110 and 190 GHz, like ff_cold, where the cell's ``k_wide_hot`` row fails.
+The configuration holds the specification's three corners, not the
+crossings, so these misses are named in the reasons of the matching rows in
+``signoff/pending`` (``psat``, ``k_cm_min_drive``, ``k_cm_min_hot``,
+``k_wide_drive`` and ``k_wide_hot``). The stability past 80 GHz at high
+current is the open item of the cell's stabilisation, with the collector loop
+of `Loop inductance`_.
+
 Stabilisation
 -------------
 

@@ -27,16 +27,16 @@ def follower(collector, pull_down):
     ]
 
 
-def common_base():
+def common_base(top_length=3.625, feed_length=1.27):
     return [
         rppd("RB2FEED", "VCC", "B2", "VSS", 2, 9.84),
         npn13g2("QB2D", "B2", "B2", "B2L", "VSS"),
         # V_BE multiplier under the diode, so V_B2 tracks two V_BE
         npn13g2("QB2", "B2L", "B2M", "VSS", "VSS"),
-        rppd("RB2TOP", "B2L", "B2M", "VSS", 0.5, 3.625),
+        rppd("RB2TOP", "B2L", "B2M", "VSS", 0.5, top_length),
         rppd("RB2BOT", "B2M", "VSS", "VSS", 0.5, 19.19),
         cmim("CB2", "B2", "VSS", 10, 10),
-        rppd("RB2", "B2", "VCB", "VSS", 4, 1.27),
+        rppd("RB2", "B2", "VCB", "VSS", 4, feed_length),
     ]
 
 
@@ -57,4 +57,4 @@ def aux_bias():
     # class C leaves the follower 0.2 V more V_CE, taken up by RFC at its own idle current
     diode = [npn13g2("QFD", "VCC", "VCC", "CFD", "VSS", nx=2), rppd("RFC", "CFD", "CF", "VSS", 0.5, 1.675)]
     # with its base on VCB the aux cascode's collector junction opened by 0.5 V at ff, 85 C
-    return reference("JOFF", "IREF") + offset + follower(diode, 4.925) + common_base()
+    return reference("JOFF", "IREF") + offset + follower(diode, 4.925) + common_base(1.7, 2.81)
