@@ -114,6 +114,15 @@ feed. It sources the 0.23 mA that the common-base bases draw at Psat at
 ss_hot with 64 mV of droop, which costs 0.17 dB of Psat and 0.5 points of
 peak PAE against a stiff 1.7 V (design review B3).
 
+The auxiliary's common-base regulator runs at V_B2 = V_BE + 1.1 V_BE (1.0 and
+10.0 kohm) behind 200 ohm. With the main's 2.2 V_BE behind 100 ohm its
+common-mode K at 2 mA an emitter at ff_cold was 0.978, because V_B2 reached
+1.95 V there, and its common-emitter V_CE peaked at 1.54 V. The lower ratio
+alone gave 0.996 and the longer feed alone 0.991 (``signoff sim
+signoff/cascode.toml sp_aux_on --corner ff_cold``); both together give 1.009
+with ``VCB`` at 1.88 V. The margin is thin and was found by tuning, not by a
+cure at the cause.
+
 The auxiliary's network lifts the reference's base above the array by the
 drop that rhigh RUP (76 kohm from VCC) drives through rhigh ROFF (10 kohm),
 so the array sits about 0.2 V below the class-AB point. COFF (0.15 pF) across
@@ -223,13 +232,17 @@ C, and its offset grows by 33 mV for 0.25 V of VCC.
      - 26.5 / 25.8
      - 1.27 / 2.72
 
-At tt the auxiliary turns on between -7 and -4 dBm of available drive
-(-4.6 and +4.7 dBm out), about 6 dB below the main's Psat, and delivers
-14.2 dBm at +3 dBm. Its common-emitter V_CE peaks at 1.41 V at tt and
-1.54 V at ff_cold, above the 1.4 V BVceo minimum and below the 1.6 V typical.
-BVceo holds for an open base, and these bases are driven from the match, so
-the limit that applies lies between BVceo and BVcbo (4.8 V). This is listed
-as a weakness of the auxiliary's bias rather than met.
+With the main's common-base regulator, the auxiliary on the schematic turned
+on between -7 and -4 dBm of available drive at tt (-4.6 and +4.7 dBm out),
+about 6 dB below the main's Psat, and delivered 14.2 dBm at +3 dBm. Its
+common-emitter V_CE peaked at 1.41 V at tt and 1.54 V at ff_cold, above the
+1.4 V BVceo minimum and below the 1.6 V typical. BVceo holds for an open base,
+and these bases are driven from the match, so the limit that applies lies
+between BVceo and BVcbo (4.8 V). The lower V_B2 of the auxiliary's own
+regulator is about 80 mV lower at ff_cold, which should lower those peaks by
+about as much, but the auxiliary's power runs
+were not repeated with it, so its turn-on point and peaks with the drawn
+network are not measured yet.
 
 Sizing on the extracted cell
 ----------------------------
@@ -861,7 +874,14 @@ emitter.
 Loop rows
 ~~~~~~~~~
 
-.. list-table:: ``signoff run signoff/cascode.toml``, extracted cell with the risers
+The figures of the 10-emitter cell below were taken by
+``signoff run signoff/cascode.toml`` on the loop bench's first run, before the
+bias moved into the cells. Those of today's cells are in `Sign-off figures`_.
+The table's estimate was made on the 10-emitter cell, and the 14-emitter
+main's collector tracks and rails are longer, so its loops are larger than the
+table says.
+
+.. list-table:: 10-emitter cell with the risers, bench bias of commit 37a673b
    :header-rows: 1
 
    * - row
@@ -1039,5 +1059,140 @@ sigma, 21 %, so the simulation and the hand figure agree within the scatter
 of one draw. With the 60 ohm base resistors added, the same run at commit 9e78b3d gave
 9.0 to 26.5 %. The row's limit of 10 % cannot be held at this ballast: it needs
 sigma_I / I of about 3 %, which the formula gives only with about 270 ohm of
-ballast, and that costs most of the stage's gain. The row stays unmet in
-``signoff/pending`` until the sizing below settles the ballast.
+ballast, and that costs most of the stage's gain. The row stays as written and
+unmet in ``signoff/pending``. On the 14-emitter main at 0.5 mA an emitter
+the formula gives 6.2 % (5.9 % about the mean of one side's 14 emitters), and
+the worst of 840 emitters lies near 3.3 sigma, about 20 %; `Sign-off
+figures`_ gives the run.
+
+The ballast exists to keep every emitter within its current rating under
+drive. The rows ``collector_dc`` and ``collector_peak`` hold the largest DC
+and peak collector current of one emitter at the Psat level over 30 mismatch
+samples at ff_cold, where the bias study found both largest, against ICMAX
+(3.5 mA) and the model's fitted 3 mA. The DC current keeps a margin of about
+1 mA to ICMAX. The peak stays above the fitted range at every sample, as
+design review R9 expected, because the common-emitter devices' headroom under
+V_B2 sets it: on the 10-emitter cell it was 3.2 mA at V_B2 = 1.5 V and
+5.1 mA at 2.0 V, and holding 3 mA would cost more than 2 dB of Psat. The row
+stays unmet and listed, and the figures of Psat and PAE carry that caveat.
+
+Sign-off figures
+----------------
+
+``signoff run signoff/cascode.toml`` at commit b625c03 on the extracted cells
+(signoff's capacitance-only extraction) gave the figures below. Its verdict
+was SIGNOFF OPEN: drc, lvs and pex passed on both cells, and every row that
+failed is on ``signoff/pending``. The main is 9634 um2 and the auxiliary
+8455 um2.
+
+.. list-table:: ``cascode_main``, 0.5 mA an emitter
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - ``gain`` (Q = 15), dB
+     - 16.64
+     - 14.15
+     - 19.29
+     - at least 12
+   * - ``k_min`` / ``k_cm_min``
+     - 3.35 / 1.82
+     - 4.01 / 2.26
+     - 2.72 / 1.38
+     - above 1
+   * - ``k_min_drive`` / ``k_cm_min_drive`` (1.5 mA)
+     - 1.54 / 1.21
+     - 1.94 / 1.54
+     - 1.69 / **0.914**
+     - above 1
+   * - ``k_wide`` / ``k_wide_drive``, points
+     - 0 / 0
+     - 0 / 0
+     - 0 / **83**
+     - 0
+   * - ``psat``, dBm
+     - 15.37
+     - **13.75**
+     - 16.49
+     - at least 14
+   * - ``pae_peak``, %
+     - 29.3
+     - 25.0
+     - 31.4
+     - at least 18
+   * - PAE at 6 dB back-off, % (printed, no row)
+     - 14.5
+     - 12.2
+     - 17.3
+     -
+   * - ``k_min_loops`` (0.5x / 2x)
+     - 2.98 / 1.80
+     - 3.80 / 2.75
+     - 2.04 / **0.888**
+     - above 1
+   * - ``k_cm_min_loops`` (0.5x / 2x)
+     - 2.46 / 1.07
+     - 2.78 / 1.41
+     - 2.12 / **0.951**
+     - above 1
+   * - ``gain_q15_loops`` (0.5x / 2x), dB
+     - 16.68 / 17.37
+     - 14.16 / 14.76
+     - 19.38 / 20.20
+     - at least 12
+
+Over 30 mismatch samples ``ic_spread`` was 9.0 to **21.4 %** at tt (limit
+10 %), ``collector_dc`` 2.16 to 2.48 mA at ff_cold (limit 3.5 mA) and
+``collector_peak`` **5.28 to 5.89 mA** at ff_cold (limit 3 mA).
+
+.. list-table:: ``cascode_aux``
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - ``k_min_aux`` / ``k_cm_min_aux``, class-C quiescent point
+     - 1897 / 217
+     - 349 / 265
+     - 3890 / 183
+     - above 1
+   * - ``k_wide_aux``, points
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``k_min_hot`` (1 / 2 mA)
+     - 2.08 / 1.53
+     - 2.64 / 1.97
+     - 2.01 / 1.70
+     - above 1
+   * - ``k_cm_min_hot`` (1 / 2 mA)
+     - 1.54 / 1.30
+     - 1.85 / 1.71
+     - 1.22 / 1.009
+     - above 1
+   * - ``k_wide_hot`` (2 mA), points
+     - 0
+     - 0
+     - **79**
+     - 0
+   * - ``k_min_hot_loops`` (2 mA, 0.5x / 2x)
+     - 1.40 / **0.685**
+     - 2.01 / 1.34
+     - 1.24 / **0.160**
+     - above 1
+   * - ``k_cm_min_hot_loops`` (2 mA, 0.5x / 2x)
+     - 1.75 / **0.801**
+     - 2.09 / 1.03
+     - 1.69 / **0.806**
+     - above 1
+
+The auxiliary's ``VCB`` sits at 1.78, 1.68 and 1.88 V and it draws 1.10, 1.02
+and 1.21 mA from VCC at its quiescent point (tt, ss_hot, ff_cold). The run
+took 7 min 54 s of wall time and 58 min of CPU on the 8-core machine.
+
