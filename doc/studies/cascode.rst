@@ -602,7 +602,9 @@ bias at the crossings that the corner ranges allow, with
 ``signoff sim doc/runs/crossings.toml BENCH --corner NAME --samples 0`` at
 commit 4e5e4de (the corners are defined in that file). The main is at its
 0.5 mA quiescent point unless a current is given, and the auxiliary's figures
-are with its bases held at 2 mA an emitter by the ideal bench reference.
+are with its bases held at 2 mA an emitter by the ideal bench reference. The
+auxiliary's were taken with the main's common-base regulator, before its own
+was lowered to 2.1 V_BE behind 200 ohm.
 
 .. list-table:: Main
    :header-rows: 1
