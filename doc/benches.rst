@@ -165,6 +165,14 @@ used, not each supply's own current, because the common-base bias current
 passes through zero as avalanche reverses it. A level that does not settle in
 three passes fails the run.
 
+The bias networks inside the cells settle over tens of periods under drive
+(the common-base regulator's ``VCB`` with a time constant near 20 periods),
+and a pass that restarts them from the operating point moved the fundamental
+by 0.036 dB between windows at 0 dBm at ss_hot in three passes running, so the
+level failed. The plan's ``bias_nodes`` are therefore preset with ``.ic`` to
+their mean over the last window of the pass before, as the thermal nodes are,
+and the same level then settled in two passes (0.0026 dB).
+
 The npn13G2 thermal time constant (rth x cth from the kit's model card,
 4.9 ns or 136 periods at Nx = 1) is far longer than a pass, so each pass
 presets the thermal nodes with ``.ic``. The first level starts from the

@@ -167,3 +167,16 @@ With the benches on the stabilised cascode, ``.ci/run`` on a clean clone at
 commit 1c1b354, held to two cores with ``taskset -c 0,1`` and an empty HOME,
 took 4 min 21 s of wall time and 6 min 42 s of CPU, against the 60 minute
 limit.
+
+With the bias networks in the cells, the 14-emitter main, KLU in the power
+bench's transients, the loop bench and the 30-sample collector rows at
+ff_cold, ``.ci/run`` on a clean clone at commit 368d91a, held to two cores
+with ``taskset -c 0,1`` and an empty HOME, took 21 min 53 s of wall time and
+42 min of CPU (2493 s user, 43 s system), against the 60 minute limit. That
+clone had no copy of ``shared/`` beside it, so signoff's lock check reported
+not applicable there; ``signoff lock`` in the working tree passed. The
+cascode configuration is most of it: ``signoff run signoff/cascode.toml`` took
+7 min 54 s and 58 min of CPU on the 8-core machine at commit b625c03, of which
+the 33 power runs (three corners and 30 samples at ff_cold) are the largest
+part at 61 to 76 s of ngspice analysis time each (``bench_cpu_s``, which
+follows elapsed time). The power bench's cost is the subject of its own issue.

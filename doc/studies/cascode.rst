@@ -239,10 +239,8 @@ common-emitter V_CE peaked at 1.41 V at tt and 1.54 V at ff_cold, above the
 1.4 V BVceo minimum and below the 1.6 V typical. BVceo holds for an open base,
 and these bases are driven from the match, so the limit that applies lies
 between BVceo and BVcbo (4.8 V). The lower V_B2 of the auxiliary's own
-regulator is about 80 mV lower at ff_cold, which should lower those peaks by
-about as much, but the auxiliary's power runs
-were not repeated with it, so its turn-on point and peaks with the drawn
-network are not measured yet.
+regulator is about 80 mV lower at ff_cold. The auxiliary's turn-on and peaks
+with its own network are given in `Budgets with the drawn bias`_.
 
 Sizing on the extracted cell
 ----------------------------
@@ -579,6 +577,52 @@ full drive, so it draws 5 to 15 mW at back-off, which costs 1.2 to 4.3 points of
 back-off PAE. With the combiner coils at Q = 20 the two sections alone lose
 1.02 dB at back-off and 0.69 dB at Psat, against 1.33 and 0.90 dB at Q = 15.
 
+Budgets with the drawn bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The budgets above were rerun at ss_hot with today's cells and their own bias
+networks, from power and sp runs on signoff's extraction at commit 368d91a
+with the same ABCD models (a helper run whose scripts and records are not kept
+in the repository; fed the earlier records, the ported script gave the earlier
+figures exactly). The main into 50 ohm a side gave the sign-off run's
+figures (13.75 dBm, 25.0 %, 12.2 %).
+
+.. list-table:: Doherty budget, ss_hot, Q = 15, 60/40 split, drawn bias
+   :header-rows: 1
+
+   * - row
+     - budget
+     - margin
+   * - gain, at least 12 dB
+     - 12.44 dB (11.65 dB with an equal split)
+     - +0.44 dB
+   * - Psat, at least 14 dBm
+     - 14.13 dBm
+     - +0.13 dB
+   * - peak PAE, at least 18 %
+     - 18.9 %
+     - +0.9 points
+   * - PAE at 6 dB back-off, at least 10 %
+     - 10.25 %
+     - +0.25 points
+
+Against the earlier 14.76 dBm, about 0.4 dB of Psat is lost in the main
+(13.75 against 14.14 dBm into 50 ohm) and the rest in the auxiliary, which
+with its own regulator reaches 11.67 dBm at +8 dBm of drive at ss_hot against
+12.62 dBm before, so it carries 0.41 of the main's current at Psat instead of
+0.49. The auxiliary's network and reference draw 5.8 mW at back-off, which
+costs 1.15 points of back-off PAE. An equal split meets Psat (14.66 dBm) and
+misses gain, and a 2/3 split meets gain and misses Psat (13.74 dBm). Every
+margin is thin and rests on single-cell runs, ideal bench chokes, tank and
+match, and Q = 15 stand-ins for the inductor model. The Doherty stage's own
+simulation decides.
+
+With its own network at tt the auxiliary reaches 0 dB of gain at -7.95 dBm of
+drive, 7.1 dB below the drive at which the main reaches Psat (-0.83 dBm), and
+7.05 dB below at ss_hot. Its common-emitter V_CE peaks at 1.05 to 1.10 V at
+tt and about 1.0 V at ss_hot over the whole sweep, well below BVceo. ff_cold
+was not run, and at ss_hot the +10 dBm level did not settle in three passes.
+
 Chosen sizes
 ------------
 
@@ -587,7 +631,8 @@ an emitter, the auxiliary is the 10-emitter cell in class C, the split is to
 give 60 % of the drive to the main, and the base resistors stay at 60 ohm. At
 ss_hot with Q = 15 coils the budget gives 12.4 dB of small-signal gain,
 14.8 dBm of Psat, 20.3 % peak PAE and 12.0 % at back-off, against the rows'
-12 dB, 14 dBm, 18 % and 10 %. The margins are thin (0.4 dB of gain), and the
+12 dB, 14 dBm, 18 % and 10 %, and with the drawn bias 12.44 dB, 14.13 dBm,
+18.9 % and 10.25 %. The margins are thin, and the
 budget is made of single-cell runs and ABCD models, not a simulation of the
 Doherty stage, which comes with its own issue. The common-mode K of the main
 at ff_cold between 1.2 and 1.6 mA an emitter (0.95 at 1.5 mA, its mean
@@ -781,9 +826,15 @@ Loop inductance
 ---------------
 
 The extraction holds no inductance, so the loops of the cell were estimated
-by hand from the drawn geometry with partial self and mutual inductances
-along the real return path (``loops.py`` in the stability run folder, for
-the P half; the N half is its mirror). The collector path from the
+from the drawn geometry with partial self and mutual inductances along the
+real return path (``doc/runs/cascode_study/loops.py``, for the P half; the N
+half is its mirror). The script takes the self inductance of a bar of
+rectangular cross section from Grover (Inductance Calculations, the chapter
+on straight conductors of rectangular cross section, in Rosa's form), the
+mutual inductance of parallel filaments from the same work, and sums them over
+the path as Ruehli's partial-inductance method does (Inductance calculations
+in a complex integrated circuit environment). The section numbers of those
+works were not checked against the texts. The collector path from the
 common-emitter tracks to the common-base emitters was the largest: the side A
 and side B tracks run up to 64 um on 0.5 um Metal3 to the side straps. Metal4
 risers from the tracks straight up to the common-base finger stacks were
