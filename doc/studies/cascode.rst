@@ -1055,6 +1055,79 @@ model), the bypass's self-resonance, which 2 to 4 pH would put at 115 to
 160 GHz, and the skin effect. The figures above 80 GHz are optimistic for
 that reason.
 
+High-current failures of the main
+---------------------------------
+
+A diagnostic run on signoff's extraction of the 14-emitter main at commit
+ff4384f (ff_cold, coupling capacitors removed, scaled or added one group at a
+time, in a helper run whose decks are not kept in the repository) reproduced
+the sign-off figures (common-mode K 0.914 at 1.5 mA, 83 failing points past
+80 GHz, least K 0.243) and found their causes.
+
+The failure past 80 GHz is differential, from 105 to 187 GHz, and comes from
+the extraction only: the schematic has no failing point there. It is set by
+the 4.79 fF from each ``CE`` node to its own output, most likely between the
+common-base devices' emitter and collector metal (it is the 10-emitter cell's
+3.4 fF scaled by 7/5; the shapes were not traced). Removing that coupling
+alone leaves no failing point (least K 4.14), and 0.75 times it already
+leaves none. The 32.6 fF between ``CE_P`` and ``CE_N`` adds to it.
+
+The common-mode dip near 33 GHz is already on the schematic (0.960 at
+1.5 mA). The cross-coupled neutralisation sets it, because in the common mode
+it adds to each device's own collector-base feedback: without it common-mode
+K is 1.247 on the schematic and 1.096 on the extraction. The ``CE``-to-``OUT``
+coupling takes the schematic's 0.960 to the extraction's 0.914.
+
+.. list-table:: Cures on the extraction, least figures over tt, ss_hot and ff_cold at 0.5, 1, 1.5 and 2 mA
+   :header-rows: 1
+
+   * - cure
+     - K, 1 to 80 GHz
+     - common-mode K, 1 to 80 GHz
+     - points past 80 GHz
+     - gain Q = 15 at ss_hot, dB
+   * - none
+     - 1.381
+     - 0.863
+     - up to 99
+     - 14.15
+   * - output RC resistor 250 ohm
+     - 2.956
+     - 1.184
+     - 0
+     - 13.74
+   * - output RC resistor 200 ohm
+     - 4.272
+     - 1.450
+     - 0
+     - 13.42
+   * - 3 ohm rppd between ``CE`` and the common-base emitters
+     - 2.489
+     - 1.243
+     - 0
+     - 13.44
+
+Neutralisation of 8.3 or 14 fF, a larger output capacitor, 80 or 100 ohm base
+resistors, a snubber on ``CE``, resistance in the common-base bases or in the
+``VCB`` strap, and resistance in series with the bypass each cleared at most
+one of the two failures, and several made the other worse. Halving the
+``CE``-to-``OUT`` coupling (a layout target) clears the band past 80 GHz but
+leaves common-mode K at 0.942 at 2 mA.
+
+The 200 ohm output RC is the robust circuit cure on the capacitance-only
+extraction, for 0.73 dB of gain at ss_hot. It was not drawn, because it would
+take the Doherty's gain budget at ss_hot from +0.44 to about -0.3 dB (a
+subtraction, not a rerun of the budget), its cost in Psat was not run, and no
+cure survives the loop stand-ins: with the loops at their estimate the common
+mode fails past 80 GHz at every current, even at 0.5 mA (93 points, least K
+0.24), set by the bypass's 2.07 pH, which puts the bypass resonance near
+113 GHz. The loop rows of the configuration check 1 to 80 GHz only, so this
+is seen in this study and not by a row. The next steps are therefore the
+layout at the cause (the common-base devices' emitter and collector metal,
+to bring the coupling under about 2.4 fF a side), the bypass modelled with its
+inductance, and the collector loop, before the cell's stabilisation is
+settled.
+
 MIMs of the RF paths
 --------------------
 
