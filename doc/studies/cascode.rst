@@ -1121,8 +1121,11 @@ subtraction, not a rerun of the budget), its cost in Psat was not run, and no
 cure survives the loop stand-ins: with the loops at their estimate the common
 mode fails past 80 GHz at every current, even at 0.5 mA (93 points, least K
 0.24), set by the bypass's 2.07 pH, which puts the bypass resonance near
-113 GHz. The loop rows of the configuration check 1 to 80 GHz only, so this
-is seen in this study and not by a row. The next steps are therefore the
+113 GHz. The rows ``k_wide_loops`` and ``k_wide_hot_loops`` hold the same count
+with the loop bench (``signoff sim signoff/cascode.toml loops`` and
+``loops_aux_on`` at commit 1c330e7): the main fails 111 points at ff_cold and
+79 at tt at twice the estimate and none at half, and the auxiliary at 2 mA
+fails at every corner at twice the estimate and 112 points at ff_cold at half. The next steps are therefore the
 layout at the cause (the common-base devices' emitter and collector metal,
 to bring the coupling under about 2.4 fF a side), the bypass modelled with its
 inductance, and the collector loop, before the cell's stabilisation is
@@ -1269,6 +1272,9 @@ failed is on ``signoff/pending``. The main is 9634 um2 and the auxiliary
      - 14.16 / 14.76
      - 19.38 / 20.20
      - at least 12
+
+``k_wide_loops`` was added after that run; its figures are in
+`High-current failures of the main`_.
 
 Over 30 mismatch samples ``ic_spread`` was 9.0 to **21.4 %** at tt (limit
 10 %), ``collector_dc`` 2.16 to 2.48 mA at ff_cold (limit 3.5 mA) and
