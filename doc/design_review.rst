@@ -542,9 +542,10 @@ unless a run is named.
        extraction at 0.5 and 2 times. ``VCB`` is fed by the drawn regulator
        through 100 ohm. No robust cure was found for the collector loop: every
        lumped cure that holds K costs about 1 dB of gain.
-     - Rows ``k_min_loops``, ``k_cm_min_loops``, ``gain_q15_loops``,
-       ``k_min_hot_loops`` and ``k_cm_min_hot_loops``; still open where
-       those are on ``signoff/pending``.
+     - Rows ``k_min_loops``, ``k_cm_min_loops``, ``k_wide_loops``,
+       ``gain_q15_loops``, ``k_min_hot_loops``, ``k_cm_min_hot_loops`` and
+       ``k_wide_hot_loops``; still open where those are on
+       ``signoff/pending``.
    * - 3
      - Psat depended on where the sweep stopped, and the 10-emitter cell was
        current-limited into 50 ohm (load-line optimum near 65 ohm).
