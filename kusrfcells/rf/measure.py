@@ -8,15 +8,18 @@ import numpy
 from . import sparams, tuning
 
 
-def sp(path):
-    network = sparams.read_sweep(path)
+def _sp_figures(network):
     return {**sparams.figures(network), **sparams.wide_figures(network)}
+
+
+def sp(path):
+    return _sp_figures(sparams.read_sweep(path))
 
 
 def sp_tuned(path):
     """The sp figures and the gain with a bench tank and input match, ideal and with inductors of Q = 15."""
-    values = sp(path)
     network = sparams.read_sweep(path)
+    values = _sp_figures(network)
     differential, _ = sparams.mixed_mode(network)
     index = int(numpy.argmin(numpy.abs(differential.f - sparams.CENTRE_HZ)))
     if abs(differential.f[index] - sparams.CENTRE_HZ) > sparams.EDGE_HZ:
