@@ -43,13 +43,6 @@ def _y(s, z0):
     return numpy.linalg.solve((identity + s).T, (identity - s).T).T / z0
 
 
-def transducer_gain(y, source, load):
-    """G_T of a two-port in Y parameters between source and load admittances."""
-    y11, y12, y21, y22 = y[0, 0], y[0, 1], y[1, 0], y[1, 1]
-    denominator = abs((y11 + source) * (y22 + load) - y12 * y21) ** 2
-    return 4 * source.real * load.real * abs(y21) ** 2 / denominator
-
-
 def _series(z):
     return numpy.array([[1, z], [0, 1]], dtype=complex)
 
