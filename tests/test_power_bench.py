@@ -8,7 +8,8 @@ import pytest
 
 from conftest import CASES, ROOT
 from kusrfcells.rf import tuning
-from kusrfcells.rf.power_bench import Bench, BenchError, Hbt, per_emitter, read_hbts, read_waves, report
+from kusrfcells.rf.power_bench import (Bench, BenchError, Hbt, check_schedule, per_emitter, read_hbts, read_waves,
+                                       report, tuning_deck)
 
 
 def test_reads_hbts_of_one_cell():
@@ -115,7 +116,7 @@ PERIOD = 1 / F0
 def stand_in(hbts):
     """A bench with its plan and devices but no ngspice, for synthetic records."""
     bench = Bench.__new__(Bench)
-    bench.plan = {"window_periods": 10, "thermal_feedback": 0.0, "load": ["load_p", "load_n"], "supplies": {"VCC": "vcc"},
+    bench.plan = {"window_periods": 10, "thermal_window_periods": 10, "thermal_feedback": 0.0, "load": ["load_p", "load_n"], "supplies": {"VCC": "vcc"},
                   "current_supplies": {}, "r_load": 100, "bias_nodes": []}
     bench.instance = "xdut"
     bench.bias_presets = {}
@@ -275,13 +276,87 @@ def test_bias_presets_go_into_the_next_deck(tmp_path):
     bench.header = bench.netlist = tmp_path / "n.spice"
     bench.circuit = tmp_path / "c.cir"
     bench.tuned = tuning.Tuning(28e9, 1e-9, 1e-10, 1e-13, 10.0, 5 - 30j)
-    bench.vref = 0.8
     bench.solver = "klu"
     assert ".ic v(xdut.vcb)" not in bench.deck(1.0, 10, None)
     bench.bias_presets = {"xdut.vcb": 1.7512, "iref": 1.61}
     text = bench.deck(1.0, 10, None)
     assert ".ic v(xdut.vcb)=1.7512" in text and ".ic v(iref)=1.61" in text
     assert text.index(".ic v(xdut.vcb)") < text.index(".control")
+
+
+def parametric_bench(tmp_path):
+    plan = json.loads((ROOT / "benches" / "plans" / "cascode_main.json").read_text())
+    bench = stand_in([Hbt("xq1", "mid", "in", "em", 1, "xdut")])
+    bench.plan.update({key: plan[key] for key in ("cell", "points_per_period", "cblock")})
+    bench.plan["bias_nodes"] = ["vcb", "in"]
+    bench.header = bench.netlist = tmp_path / "n.spice"
+    bench.circuit = tmp_path / "c.cir"
+    bench.tuned = tuning.Tuning(28e9, 1e-9, 1e-10, 1e-13, 10.0, 5 - 30j)
+    bench.solver = "klu"
+    return bench
+
+
+def test_a_parametric_circuit_presets_every_node_through_a_parameter(tmp_path):
+    bench = parametric_bench(tmp_path)
+    bench.bias_presets = {"vcb": 1.75, "in_p": 0.87}
+    lines = bench.session_deck(1.0, {"xdut.xq1": 12.5}, parametric=True).splitlines()
+    assert ".param preset1=12.5" in lines and ".ic v(xdut.xq1.t)={preset1}" in lines
+    assert ".param preset2=0.87" in lines and ".ic v(in_p)={preset2}" in lines
+    assert ".ic v(vcb)={preset3}" in lines
+    # no preset is written twice, as a number beside its parameter
+    assert not [line for line in lines if line.startswith(".ic") and "{" not in line]
+
+
+@pytest.mark.parametrize("presets,bias", [
+    (None, {"vcb": 1.75, "in_p": 0.87}),
+    ({"xdut.xq1": 12.5}, {"vcb": 1.75}),
+    ({"xdut.xq1": 12.5}, {}),
+])
+def test_a_parametric_circuit_without_every_preset_fails(tmp_path, presets, bias):
+    bench = parametric_bench(tmp_path)
+    bench.bias_presets = bias
+    with pytest.raises(BenchError, match="needs a preset for every"):
+        bench.session_deck(1.0, presets, parametric=True)
+
+
+@pytest.mark.parametrize("start,caught", [(12.5, False), (12.5009, False), (12.502, True), (12.498, True)])
+def test_a_transient_that_did_not_start_from_its_presets_fails(tmp_path, start, caught):
+    bench = parametric_bench(tmp_path)
+    bench.bias_presets = {"vcb": 1.75, "in_p": 0.87}
+    waves = {"v(xdut.xq1.t)": numpy.array([start, 13.0]), "v(vcb)": numpy.array([1.75, 1.7]),
+             "v(in_p)": numpy.array([0.87, 0.9])}
+    if caught:
+        with pytest.raises(BenchError, match="not at its preset"):
+            bench.check_presets(waves, {"xdut.xq1": 12.5})
+    else:
+        bench.check_presets(waves, {"xdut.xq1": 12.5})
+    # the first level has no presets to hold
+    bench.check_presets(waves, None)
+
+
+class FakeSession:
+    def __init__(self, reply):
+        self.reply = reply
+        self.sent = []
+
+    def tally(self):
+        self.sent.append("tally")
+
+    def command(self, text):
+        self.sent.append(text)
+        return self.reply if text == "reset" else ""
+
+
+def test_a_restart_alters_every_preset_and_needs_the_reset(tmp_path):
+    bench = parametric_bench(tmp_path)
+    bench.bias_presets = {"vcb": 1.75, "in_p": 0.87}
+    session = FakeSession("Reset re-loads circuit power bench cascode_main\n")
+    bench.restart(session, 0.25, {"xdut.xq1": 14.0})
+    assert session.sent[:3] == ["tally", "destroy all", "alterparam amp=0.25"]
+    assert "alterparam preset1=14" in session.sent and "alterparam preset3=1.75" in session.sent
+    assert session.sent[-1] == "reset"
+    with pytest.raises(BenchError, match="did not reset"):
+        bench.restart(FakeSession("Error: no circuit loaded\n"), 0.25, {"xdut.xq1": 14.0})
 
 
 # the thermal rule of a level
@@ -340,18 +415,19 @@ def _schematic_bench(folder):
 def test_planted_5_k_preset_is_caught_on_the_schematic(tmp_path):
     bench = _schematic_bench(tmp_path)
     bench.tune()
-    settled, targets = bench.level(0, -25.0, None)
-    assert bench.retries == 0
+    settled, targets, tail = bench.level(0, -25.0, None)
+    assert bench.retries == 0 and tail is None
     planted = {name: value + 5.0 for name, value in targets.items()}
-    again, _ = bench.level(1, -25.0, planted)
+    again, _, _ = bench.level(1, -25.0, planted)
     # the first transient passes the electrical rule and fails the thermal one, and a retry settles
     assert bench.retries >= 1
     first = re.search(r"level 1 pass 1: .*moves pout ([0-9.e+-]+), pdc:VCC ([0-9.e+-]+), "
-                      r"thermal target off by up to ([0-9.]+) K", bench.log[1])
+                      r"thermal target off by up to ([0-9.]+) K", "\n".join(bench.log))
     assert first, bench.log
     assert float(first.group(1)) < 0.02 and float(first.group(2)) < 0.005
     assert float(first.group(3)) > 0.5
     assert again["pout_dbm"] == pytest.approx(settled["pout_dbm"], abs=0.02)
+    bench.close_shared()
 
 
 def test_fast_and_slow_modes_agree_on_the_schematic(tmp_path):
@@ -429,3 +505,113 @@ def test_thermal_window_needs_two_even_ends():
     for width in (11, 2):
         with pytest.raises(BenchError, match="two even parts"):
             bench.thermal(waves, 50 * PERIOD, width=width)
+
+
+# the tuning deck, the level schedule and the drive sequence
+
+def test_tuning_deck_keeps_the_circuit_and_sweeps_three_points():
+    text = (ROOT / "benches" / "cascode_sp.sp").read_text()
+    deck = tuning_deck(text, 28e9, 50e6)
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    assert [line for line in control.splitlines() if line.startswith("sp ")] == ["sp lin 3 2.795e+10 2.805e+10"]
+    assert "op" not in control.split()
+    names = [line for line in control.splitlines() if line.startswith("wrdata")]
+    assert names == ["wrdata sp.txt " + " ".join(f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5))]
+    assert control.index("sp lin 3") < control.index("rusage all")
+    # the circuit before the control block is the deck's own, line for line
+    assert deck[:deck.index(".control")] == text[:text.index(".control")]
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda text: text.replace(".control", "* no control"), "one .control block"),
+    (lambda text: text.replace(".endc", ".endc\n.control\n.endc"), "one .control block"),
+    (lambda text: text.replace("wrdata sp.txt", "wrdata other.txt"), "no 'wrdata sp.txt'"),
+])
+def test_garbled_sp_deck_fails(change, message):
+    text = (ROOT / "benches" / "cascode_sp.sp").read_text()
+    with pytest.raises(BenchError, match=message):
+        tuning_deck(change(text), 28e9, 50e6)
+
+
+def _plan():
+    return json.loads((ROOT / "benches" / "plans" / "cascode_main.json").read_text())
+
+
+def test_the_plan_passes_its_schedule_check():
+    check_schedule(_plan(), "plan")
+
+
+@pytest.mark.parametrize("change,message", [
+    ({"emphasis_periods": 10}, "must rise"),
+    ({"min_warm_periods": 41}, "must rise"),
+    ({"warm_periods": 409}, "must rise"),
+    ({"tail_periods": 7}, "tail must hold"),
+    ({"thermal_window_periods": 23}, "thermal window must fit"),
+    ({"thermal_window_periods": 9.0}, "whole number"),
+    ({"check_periods": 0}, "at least 1"),
+    ({"max_passes": 0}, "at least 1"),
+    ({"window_periods": 10.5}, "whole number"),
+    ({"tail_periods": True}, "whole number"),
+    ({"emphasis_periods": -1}, "whole number"),
+    ({"sources": {}}, "sources"),
+    ({"sources": {"VSP": 0}}, "sources"),
+    ({"sources": {"VSP": True}}, "sources"),
+    ({"sources": ["VSP"]}, "sources"),
+])
+def test_bad_schedules_fail(change, message):
+    plan = {**_plan(), **change}
+    with pytest.raises(BenchError, match=message):
+        check_schedule(plan, "plan")
+
+
+def test_the_thermal_window_may_just_fill_the_first_checkpoint():
+    plan = _plan()
+    check_schedule({**plan, "thermal_window_periods": plan["min_warm_periods"] + 2 * plan["window_periods"]}, "plan")
+
+
+def test_the_tail_may_just_hold_its_parts():
+    plan = _plan()
+    check_schedule({**plan, "tail_periods": plan["emphasis_periods"] + plan["probe_window_periods"]}, "plan")
+
+
+def _sweep_bench():
+    bench = stand_in([Hbt("xq1", "mid", "in", "em", 1, "xdut")])
+    bench.plan.update({"compression_db": 4, "max_levels": 6, "step_db": 3})
+    return bench
+
+
+def _done(*gains):
+    return [{"pin_dbm": -25.0 + 5 * index, "pout_dbm": -25.0 + 5 * index + gain} for index, gain in enumerate(gains)]
+
+
+@pytest.mark.parametrize("done,expected", [
+    (_done(20.0), -10.0),
+    (_done(20.0, 19.0, 18.0, 17.0), 3.0),
+    (_done(20.0, 19.0, 18.0, 16.0), None),
+    (_done(20.0, 19.0, 18.0, 16.01), 3.0),
+    (_done(20.0, 19.0, 18.0, 15.99), None),
+])
+def test_next_pin_follows_the_plan_then_steps_to_compression(done, expected):
+    bench = _sweep_bench()
+    assert bench.next_pin([-25.0, -10.0, -4.0, 0.0], done) == expected
+
+
+def test_next_pin_stops_at_the_level_count():
+    bench = _sweep_bench()
+    levels = [-25.0, -10.0, -4.0, 0.0, 3.0, 6.0]
+    assert bench.next_pin(levels, _done(20.0, 19.9, 19.8, 19.7, 19.6, 19.5)) is None
+    assert bench.next_pin(levels[:5], _done(20.0, 19.9, 19.8, 19.7, 19.6)) == 6.0
+
+
+@pytest.mark.parametrize("delay_periods,periods,expected", [
+    (4.0, 4, 1 / (1 - math.exp(-1))),
+    (1.0, 4, 1 / (1 - math.exp(-4))),
+    (40.0, 4, 3.0),
+    (0.0, 4, 1.0),
+    (4.0, 0, 1.0),
+])
+def test_emphasis_gain_from_the_group_delay(delay_periods, periods, expected):
+    bench = _sweep_bench()
+    bench.plan["emphasis_periods"] = periods
+    bench.delay = delay_periods * PERIOD
+    assert bench.emphasis_gain == pytest.approx(expected, rel=1e-12)

@@ -158,3 +158,64 @@ def test_command_refuses_a_resistive_output():
     result = run_tuned(CASES / "pads_sp.txt")
     assert result.returncode == 1
     assert "output susceptance is inductive" in result.stderr
+
+
+def chain_by_nodes(y, frequency, tuned, block):
+    """Twice the output voltage over the source EMF of the tuned chain, solved node by node for a unilateral cell."""
+    omega = 2 * math.pi * frequency
+    y11, y21, y22 = y[0, 0], y[1, 0], y[1, 1]
+    arm = 2 * (tuned.rmatch_side + 1j * omega * tuned.lmatch_side + 1 / (1j * omega * block))
+    cell_in = 1 / y11
+    branch = arm + cell_in
+    node = 1 / (1j * omega * tuned.cmatch_side / 2 + 1 / branch)
+    v_in = node / (100.0 + node) * cell_in / branch
+    tank = 1 / (2 * (tuned.rtank_side + 1j * omega * tuned.ltank_side))
+    return 2 * -y21 * v_in / (y22 + tank + 1 / 100.0)
+
+
+def test_transfer_against_a_nodal_solution():
+    y_at = lambda f: unilateral() + numpy.diag([1j * 2 * math.pi * (f - F0) * 60e-15, 1j * 2 * math.pi * (f - F0) * 20e-15])
+    tuned = tuning.tune(s_from_y(y_at(F0)), F0, series_block=0.3e-12)
+    for frequency in (27e9, F0, 29.5e9):
+        h = tuning.transfer(s_from_y(y_at(frequency)), frequency, tuned, series_block=0.3e-12)
+        assert h == pytest.approx(chain_by_nodes(y_at(frequency), frequency, tuned, 0.3e-12), rel=1e-9)
+    h0 = tuning.transfer(s_from_y(y_at(F0)), F0, tuned, series_block=0.3e-12)
+    assert 20 * math.log10(abs(h0)) == pytest.approx(tuned.gain_db, abs=1e-9)
+
+
+def test_group_delay_against_the_phase_slope_and_the_tank():
+    def y_at(f):
+        return unilateral() + numpy.diag([1j * 2 * math.pi * (f - F0) * 60e-15, 1j * 2 * math.pi * (f - F0) * 20e-15])
+    tuned = tuning.tune(s_from_y(y_at(F0)), F0, series_block=0.3e-12)
+    step = 50e6
+    delay = tuning.group_delay((F0 - step, s_from_y(y_at(F0 - step))), (F0 + step, s_from_y(y_at(F0 + step))),
+                               tuned, series_block=0.3e-12)
+    fine = 1e5
+    phase = [numpy.angle(chain_by_nodes(y_at(f), f, tuned, 0.3e-12)) for f in (F0 - fine, F0 + fine)]
+    slope = -(phase[1] - phase[0]) / (2 * math.pi * 2 * fine)
+    assert delay == pytest.approx(slope, rel=0.01)
+    # a unilateral cell's delay is that of its input network plus that of its output tank; the tank is 20 fF
+    # across the pair, tuned out, in parallel with 0.004 S and the 100 ohm load: 2 C / G by hand
+    def input_phase(f):
+        omega = 2 * math.pi * f
+        arm = 2 * (tuned.rmatch_side + 1j * omega * tuned.lmatch_side + 1 / (1j * omega * 0.3e-12))
+        cell_in = 1 / y_at(f)[0, 0]
+        node = 1 / (1j * omega * tuned.cmatch_side / 2 + 1 / (arm + cell_in))
+        return numpy.angle(node / (100.0 + node) * cell_in / (arm + cell_in))
+    input_delay = -(input_phase(F0 + fine) - input_phase(F0 - fine)) / (2 * math.pi * 2 * fine)
+    assert delay - input_delay == pytest.approx(2 * 20e-15 / (0.004 + 0.01), rel=0.01)
+
+
+@pytest.mark.parametrize("low,high", [(28.05e9, 27.95e9), (0.0, 28e9), (-1.0, 28e9)])
+def test_group_delay_needs_rising_frequencies(low, high):
+    tuned = tuning.tune(s_from_y(unilateral()), F0)
+    with pytest.raises(tuning.TuningError, match="must rise"):
+        tuning.group_delay((low, s_from_y(unilateral())), (high, s_from_y(unilateral())), tuned)
+
+
+def test_transfer_refuses_garbled_input():
+    tuned = tuning.tune(s_from_y(unilateral()), F0)
+    with pytest.raises(tuning.TuningError):
+        tuning.transfer(numpy.zeros((3, 3)), F0, tuned)
+    with pytest.raises(tuning.TuningError):
+        tuning.transfer(s_from_y(unilateral()), -F0, tuned)

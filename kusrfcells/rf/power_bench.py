@@ -22,6 +22,7 @@ from pathlib import Path
 import numpy
 
 from . import power, sparams, tuning
+from .session import Session, SessionError, Usage
 
 KIT = "ihp-sg13g2"
 # below this move of a device's mean rise between two windows, its thermal feedback is not estimated
@@ -29,6 +30,9 @@ THERMAL_RESOLUTION_K = 0.05
 FEEDBACK_STEP_K = 2.0
 FEEDBACK_MIN = 0.0
 FEEDBACK_MAX = 0.8
+# the tuning sweep's points either side of f0, for the group delay
+TUNING_STEP = 50e6
+EMPHASIS_MAX_GAIN = 3.0
 BVCEO = 1.6
 BVCBO = 4.8
 
@@ -111,6 +115,51 @@ def read_bench_hbts(circuit):
     return found
 
 
+def tuning_deck(text, f0, step, source="the sp deck"):
+    """The sp deck's circuit with a control block of one sweep of three points, f0 - step, f0 and f0 + step.
+
+    The deck's own control block goes: each of its sweeps and its operating point repeats the operating point,
+    which at the corners needs gmin stepping. The S parameters written are those that the deck's first
+    `wrdata sp.txt` line names.
+    """
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise BenchError(f"{source}: expected one .control block")
+    names = next((line.split()[2:] for line in lines[starts[0]:ends[0]]
+                  if line.split()[:2] == ["wrdata", "sp.txt"]), None)
+    if not names:
+        raise BenchError(f"{source}: no 'wrdata sp.txt' line names the S parameters")
+    control = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+               f"sp lin 3 {f0 - step:.9g} {f0 + step:.9g}", "wrdata sp.txt " + " ".join(names), "rusage all",
+               ".endc"]
+    return "\n".join(lines[:starts[0]] + control + lines[ends[0] + 1:]) + "\n"
+
+
+def check_schedule(plan, source):
+    """Periods of the plan's level schedule: whole numbers, in an order that leaves every part its room."""
+    names = ("window_periods", "thermal_window_periods", "min_warm_periods", "warm_periods", "slow_warm_periods", "check_periods",
+             "emphasis_periods", "tail_periods", "probe_periods", "probe_window_periods", "max_passes")
+    for name in names:
+        value = plan[name]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise BenchError(f"{source}: {name} must be a whole number, got {value!r}")
+    if plan["check_periods"] < 1 or plan["max_passes"] < 1 or plan["window_periods"] < 1:
+        raise BenchError(f"{source}: check_periods, max_passes and window_periods must be at least 1")
+    if not plan["emphasis_periods"] < plan["min_warm_periods"] <= plan["warm_periods"] <= plan["slow_warm_periods"]:
+        raise BenchError(f"{source}: the periods must rise as emphasis < min_warm <= warm <= slow_warm")
+    if not plan["thermal_window_periods"] <= plan["min_warm_periods"] + 2 * plan["window_periods"]:
+        raise BenchError(f"{source}: the thermal window must fit in the first checkpoint's record")
+    if not plan["emphasis_periods"] + plan["probe_window_periods"] <= plan["tail_periods"]:
+        raise BenchError(f"{source}: the tail must hold the emphasis and a probe window")
+    sources = plan["sources"]
+    if not isinstance(sources, dict) or not sources or not all(
+            isinstance(share, (int, float)) and not isinstance(share, bool) and share != 0
+            for share in sources.values()):
+        raise BenchError(f"{source}: sources must map each drive source to its non-zero share of amp")
+
+
 class Bench:
     def __init__(self, plan_path, header, netlist, folder):
         self.plan = json.loads(Path(plan_path).read_text())
@@ -118,9 +167,13 @@ class Bench:
                     "load", "supplies", "current_supplies",
                     "levels_dbm", "step_db", "max_levels", "compression_db", "points_per_period",
                     "warm_periods", "slow_warm_periods", "window_periods", "probe_periods",
-                    "probe_window_periods", "thermal_feedback", "max_passes", "bias_nodes"):
+                    "probe_window_periods", "thermal_window_periods", "thermal_feedback", "max_passes",
+                    "bias_nodes",
+                    "min_warm_periods", "check_periods", "emphasis_periods", "tail_periods",
+                    "sources"):
             if key not in self.plan:
                 raise BenchError(f"{plan_path}: no '{key}'")
+        check_schedule(self.plan, plan_path)
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
@@ -140,6 +193,7 @@ class Bench:
         self.period = 1.0 / self.f0
         self.cpu = 0.0
         self.analysis = 0.0
+        self.iterations = 0
         self.runs = 0
         self.retries = 0
         self.feedback = {}
@@ -147,10 +201,13 @@ class Bench:
         self.slow = False
         self.log = []
         self.tuned = None
-        self.vref = None
+        self.delay = 0.0
         # Sparse 1.3 fills in three to four times on the extracted cells' coupling capacitors
         self.solver = "klu"
         self.bias_presets = {}
+        # the session that every transient with presets shares, and how many it has run
+        self.shared = None
+        self.runs_shared = 0
 
     def node(self, hbt, net):
         if not hbt.path:
@@ -191,24 +248,9 @@ class Bench:
         return [f".include {self.header.resolve()}", f".include {self.netlist.resolve()}"]
 
     def deck(self, amp, periods, presets):
-        if self.solver not in ("klu", "sparse"):
-            raise BenchError(f"unknown solver {self.solver!r}, expected klu or sparse")
+        """A batch deck: one transient of `periods` periods, written out whole."""
+        lines = self.circuit_lines(amp, presets)
         step = self.period / self.plan["points_per_period"]
-        tuned = self.tuned
-        lines = [f"power bench {self.plan['cell']}"] + self.includes() + [
-            f".param f0={self.f0:.9g} amp={amp:.9g} cblock={self.plan['cblock']:.6g}",
-            f".param ltank={tuned.ltank_side:.6g} lmatch={tuned.lmatch_side:.6g} cmatch={tuned.cmatch_side:.6g}",
-            f".param vref={self.vref:.6g}",
-            f".include {self.circuit}",
-        ]
-        # no presets: the operating point finds each device's own DC temperature
-        for hbt in self.hbts if presets is not None else []:
-            lines.append(f".ic v({self.thermal_node(hbt)})={presets[hbt.key]:.6g}")
-        # the bias networks settle over tens of periods, so a pass starts them where the last one ended
-        for node, value in sorted(self.bias_presets.items()):
-            lines.append(f".ic v({node})={value:.6g}")
-        if self.solver == "klu":
-            lines.append(".option klu")
         vectors = " ".join(self.vectors())
         lines += [
             ".control",
@@ -224,11 +266,50 @@ class Bench:
         ]
         return "\n".join(lines) + "\n"
 
+    def session_deck(self, amp, presets, parametric=False):
+        """The circuit with its presets and no control block, for a session that the bench drives."""
+        return "\n".join(self.circuit_lines(amp, presets, parametric) + [".end"]) + "\n"
+
+    def preset_values(self, presets):
+        """Every preset node and its value: each device's thermal node, then the bias nodes that have one."""
+        values = [(self.thermal_node(hbt), presets[hbt.key]) for hbt in self.hbts]
+        return values + sorted(self.bias_presets.items())
+
+    def circuit_lines(self, amp, presets, parametric=False):
+        """The bench circuit at `amp`, its nodes preset from `presets` and the bias presets.
+
+        With `parametric`, each preset is a parameter (preset1, preset2, ...) that `restart` alters, so
+        one loaded circuit serves every level; it needs a preset for every device and every bias node.
+        """
+        if self.solver not in ("klu", "sparse"):
+            raise BenchError(f"unknown solver {self.solver!r}, expected klu or sparse")
+        tuned = self.tuned
+        lines = [f"power bench {self.plan['cell']}"] + self.includes() + [
+            f".param f0={self.f0:.9g} amp={amp:.9g} cblock={self.plan['cblock']:.6g}",
+            f".param ltank={tuned.ltank_side:.6g} lmatch={tuned.lmatch_side:.6g} cmatch={tuned.cmatch_side:.6g}",
+            f".include {self.circuit}",
+        ]
+        if parametric:
+            if presets is None or sorted(self.bias_presets) != sorted(self.bias_nodes()):
+                raise BenchError("a circuit with preset parameters needs a preset for every device and bias node")
+            for number, (node, value) in enumerate(self.preset_values(presets), 1):
+                lines += [f".param preset{number}={value:.6g}", f".ic v({node})={{preset{number}}}"]
+        # no presets: the operating point finds each device's own DC temperature
+        for hbt in self.hbts if presets is not None and not parametric else []:
+            lines.append(f".ic v({self.thermal_node(hbt)})={presets[hbt.key]:.6g}")
+        # the bias networks settle over tens of periods, so a pass starts them where the last one ended
+        for node, value in sorted(self.bias_presets.items()) if not parametric else []:
+            lines.append(f".ic v({node})={value:.6g}")
+        if self.solver == "klu":
+            lines.append(".option klu")
+        return lines
+
     def ngspice(self, tag, text):
         folder = self.folder / tag
         _, usage = ngspice_run(folder, text)
         self.cpu += usage.cpu
         self.analysis += usage.analysis
+        self.iterations += usage.iterations
         self.runs += 1
         return folder
 
@@ -237,22 +318,34 @@ class Bench:
         return read_waves(folder / "waves.txt", self.vectors())
 
     def tune(self):
-        """Bench tank and input match from the sp deck at the quiescent point."""
-        lines = self.sp_deck.read_text().splitlines()
-        text = "\n".join(lines[:1] + self.includes() + lines[1:])
-        if "rusage" not in text:
-            text = text.replace(".endc", "rusage all\n.endc")
-        folder = self.ngspice("tuning", text)
-        match = re.search(r"^vref_v = ([0-9.eE+-]+)", (folder / "run.log").read_text(), re.M)
-        if not match:
-            raise BenchError(f"{folder}: the sp deck printed no vref_v")
-        self.vref = float(match.group(1))
+        """Bench tank and input match from the sp deck at the quiescent point, and the chain's group delay.
+
+        The deck's control block gives way to one sweep of three points, at f0 and TUNING_STEP either side.
+        """
+        lines = tuning_deck(self.sp_deck.read_text(), self.f0, TUNING_STEP, self.sp_deck).splitlines()
+        folder = self.ngspice("tuning", "\n".join(lines[:1] + self.includes() + lines[1:]) + "\n")
         differential, _ = sparams.mixed_mode(sparams.read_sweep(folder / "sp.txt"))
         index = int(numpy.argmin(numpy.abs(differential.f - self.f0)))
-        if abs(differential.f[index] - self.f0) > 1.0:
-            raise BenchError(f"the sp deck has no point at {self.f0 / 1e9:g} GHz")
-        self.tuned = tuning.tune(differential.s[index], self.f0, series_block=self.plan["cblock"])
+        if abs(differential.f[index] - self.f0) > 1.0 or not 0 < index < len(differential.f) - 1:
+            raise BenchError(f"the tuning sweep has no point at {self.f0 / 1e9:g} GHz between two others")
+        block = self.plan["cblock"]
+        self.tuned = tuning.tune(differential.s[index], self.f0, series_block=block)
+        self.delay = tuning.group_delay((differential.f[index - 1], differential.s[index - 1]),
+                                        (differential.f[index + 1], differential.s[index + 1]),
+                                        self.tuned, series_block=block)
+        self.log.append(f"tuning: group delay {self.delay / self.period:.3f} periods, "
+                        f"drive {self.emphasis_gain:.3f} times the level's over the first "
+                        f"{self.plan['emphasis_periods']} periods of a transient")
         return self.tuned
+
+    @property
+    def emphasis_gain(self):
+        """Drive multiple over the first emphasis_periods that brings a one-pole envelope of the chain's group
+        delay to its final value at their end, 1 / (1 - exp(-t / delay)), at most EMPHASIS_MAX_GAIN."""
+        periods = self.plan["emphasis_periods"]
+        if not periods or self.delay <= 0:
+            return 1.0
+        return min(1.0 / -math.expm1(-periods * self.period / self.delay), EMPHASIS_MAX_GAIN)
 
     def figures(self, waves, end):
         periods = self.plan["window_periods"]
@@ -268,35 +361,221 @@ class Bench:
         """Open-circuit peak of the differential source for an available power in dBm."""
         return math.sqrt(8.0 * self.plan["r_source"] * 1e-3 * 10 ** (pin_dbm / 10.0))
 
-    def level(self, index, pin_dbm, presets):
-        """One level: a transient from the presets, judged on its last two windows; retried from the steady rise."""
-        amp = self.amplitude(pin_dbm)
-        warm = self.plan["slow_warm_periods" if self.slow else "warm_periods"]
+    def electrical_vectors(self):
+        """What the electrical rule reads: the load and every voltage-fed supply."""
+        names = [f"v({node})" for node in self.plan["load"]]
+        for supply, node in self.plan["supplies"].items():
+            names += [f"v({node})", f"i({supply.lower()})"]
+        return names
+
+    def thermal_vectors(self):
+        return [f"v({self.thermal_node(hbt)})" for hbt in self.hbts] + [f"v({node})" for node in self.bias_nodes()]
+
+    def drive(self, session, amp):
+        """Set the sources' sine amplitude for the rest of the transient; the phase runs on unbroken."""
+        for name, share in sorted(self.plan["sources"].items()):
+            session.command(f"alter @{name.lower()}[sin] = [ 0 {amp * share:.9g} {self.f0:.9g} ]")
+
+    def check_drive(self, session, amp):
+        """The plan's sources are the circuit's, each at its share of the deck's amplitude."""
+        for name, share in sorted(self.plan["sources"].items()):
+            output = session.command(f"print @{name.lower()}[sin]")
+            words = re.findall(r"[-+]?[0-9.]+(?:e[-+]?[0-9]+)?", output.split("=", 1)[-1], re.I)
+            if len(words) < 3 or not math.isclose(float(words[1]), amp * share, rel_tol=1e-5, abs_tol=1e-12):
+                raise BenchError(f"source {name} of {self.circuit.name} is not a sine of {share:g} times amp "
+                                 f"(ngspice printed {output.strip()!r})")
+
+    def write(self, session, name, vectors):
+        path = session.folder / name
+        if path.exists():
+            path.unlink()
+        session.command(f"wrdata {name} {' '.join(vectors)}")
+        return read_waves(path, vectors)
+
+    def begin(self, tag, amp, presets):
+        """A session ready for one transient at `amp` from `presets`.
+
+        Without presets (the first level, whose operating point finds each device's rise) the session is
+        the transient's own. With them, one session serves every later transient of the sweep: its circuit
+        is loaded once with the presets as parameters, and each transient alters them and resets the
+        circuit, which spares the 0.2 to 0.5 s of CPU that loading the kit's models and the extracted
+        netlist takes.
+        """
+        self.runs += 1
+        if presets is None:
+            session = Session(self.folder / tag, self.session_deck(amp, presets))
+        elif self.shared is None:
+            session = self.shared = Session(self.folder / "sweep", self.session_deck(amp, presets, True))
+        else:
+            session = self.shared
+        try:
+            session.command(f"echo transient {tag}")
+            if session is self.shared and self.runs_shared:
+                self.restart(session, amp, presets)
+            if session is self.shared:
+                self.runs_shared += 1
+            for command in ("set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                            f"save {' '.join(self.vectors())}"):
+                session.command(command)
+            self.check_drive(session, amp)
+        except (SessionError, BenchError):
+            self.end(session, failed=True)
+            raise
+        return session
+
+    def restart(self, session, amp, presets):
+        """The shared circuit at a new amplitude and new presets: parameters altered, circuit reset."""
+        session.tally()
+        session.command("destroy all")
+        session.command(f"alterparam amp={amp:.9g}")
+        for number, (_, value) in enumerate(self.preset_values(presets), 1):
+            session.command(f"alterparam preset{number}={value:.6g}")
+        output = session.command("reset")
+        if "re-loads circuit" not in output.lower():
+            raise BenchError(f"the shared circuit did not reset (ngspice printed {output.strip()!r})")
+
+    def check_presets(self, waves, presets):
+        """The transient started from its presets: each preset node's first point is its preset."""
+        if presets is None:
+            return
+        for node, value in self.preset_values(presets):
+            first = float(waves[f"v({node})"][0])
+            if not math.isclose(first, value, rel_tol=1e-4, abs_tol=1e-4):
+                raise BenchError(f"node {node} started at {first:.6g}, not at its preset {value:.6g}")
+
+    def end(self, session, failed=False):
+        """After a transient: its own session closes; the shared one stays open unless it failed."""
+        if session is self.shared and not failed:
+            return
+        if session is self.shared:
+            self.shared = None
+        usage = session.abort() if failed else session.close()
+        self.cpu += usage.cpu
+        self.analysis += usage.analysis
+        self.iterations += usage.iterations
+
+    def close_shared(self, failed=False):
+        if self.shared is not None:
+            session = self.shared
+            self.shared = None
+            usage = session.abort() if failed else session.close()
+            self.cpu += usage.cpu
+            self.analysis += usage.analysis
+            self.iterations += usage.iterations
+
+    def settle(self, session, amp, first, last, emphasis):
+        """Run a level's transient to its first checkpoint whose two windows pass the electrical rule.
+
+        The sources start at emphasis_gain times the amplitude for `emphasis` periods, which fills the input
+        match that a plain start leaves ringing up for tens of periods. The checkpoints lie check_periods
+        apart from `first` to `last` periods; the end of the last one is returned if none passes, and the
+        caller's rules then judge it.
+        """
+        period = self.period
         width = self.plan["window_periods"]
-        periods = warm + 2 * width
-        early_end = (warm + width) * self.period
-        late_end = periods * self.period
+        step = period / self.plan["points_per_period"]
+        stop = (last + self.plan["tail_periods"] + 2) * period
+        # every point is kept: ngspice tests a stop condition only on points that it keeps
+        start = f"tran {step:.6g} {stop:.9g} 0 {step:.6g}"
+        if emphasis:
+            session.run_until(start, emphasis * period, 2 * step)
+            start = None
+            self.drive(session, amp)
+        end = first
+        session.run_until(start, end * period, 2 * step)
+        while True:
+            waves = self.write(session, "check.txt", self.electrical_vectors())
+            if power.settled(self.figures(waves, (end - width) * period), self.figures(waves, end * period)):
+                return end
+            if end >= last:
+                return end
+            end = min(end + self.plan["check_periods"], last)
+            session.run_until(None, end * period, 2 * step)
+
+    def tail(self, session, amp, following_amp, end):
+        """Each device's (mean rise, rth P) and the bias nodes' means after the drive steps to the next level.
+
+        The transient that has settled at this level runs on for tail_periods at the next level's amplitude
+        (with the same emphasis on the step), so the next level's presets come from its own dissipation at
+        this level's temperatures, with the electrical start-up that remains a fraction of the step.
+        """
+        period = self.period
+        emphasis = self.plan["emphasis_periods"]
+        length = self.plan["tail_periods"]
+        window = self.plan["probe_window_periods"]
+        slack = 2 * period / self.plan["points_per_period"]
+        if emphasis:
+            self.drive(session, amp + self.emphasis_gain * (following_amp - amp))
+            session.run_until(None, (end + emphasis) * period, slack)
+        self.drive(session, following_amp)
+        session.run_until(None, (end + length) * period, slack)
+        waves = self.write(session, "tail.txt", self.thermal_vectors())
+        tail_end = (end + length) * period
+        heated, present = self.thermal(waves, tail_end, window)
+        bias = {node: power.dc(waves["time"], waves[f"v({node})"], self.f0, window, tail_end)
+                for node in self.bias_nodes()}
+        return {name: (present[name], heated[name]) for name in heated}, bias
+
+    def level(self, index, pin_dbm, presets, following=None):
+        """One level: a transient from the presets, judged on its last two windows; retried from the steady rise.
+
+        `following(result)` gives the next level's drive, or None; when it gives one, the settled transient
+        runs on at that drive (tail) and its (mean rise, rth P) points and bias means are returned with the
+        level, else None.
+        """
+        amp = self.amplitude(pin_dbm)
+        width = self.plan["window_periods"]
+        if self.slow:
+            first = last = self.plan["slow_warm_periods"] + 2 * width
+            emphasis = 0
+        else:
+            first = self.plan["min_warm_periods"] + 2 * width
+            last = self.plan["warm_periods"] + 2 * width
+            emphasis = self.plan["emphasis_periods"]
+        start_amp = amp * self.emphasis_gain if emphasis else amp
         points = []
         for attempt in range(1, self.plan["max_passes"] + 1):
-            waves = self.run(f"level{index}_pass{attempt}", amp, periods, presets)
-            time = waves["time"]
-            early = self.figures(waves, early_end)
-            late = self.figures(waves, late_end)
-            heated, present = self.thermal(waves, late_end)
-            points.append({name: (present[name], heated[name]) for name in heated})
-            steady = self.steady(points)
-            self.last_point = points[-1]
-            self.bias_presets = {node: power.dc(time, waves[f"v({node})"], self.f0, width, late_end)
-                                 for node in self.bias_nodes()}
-            electrical = power.settled(early, late)
-            thermal = power.thermal_converged(heated, present)
-            moves = power.settle_moves(early, late)
-            worst = max(abs(heated[name] - present[name]) for name in heated)
-            self.log.append(f"level {index} pass {attempt}: pin {pin_dbm:g} dBm, moves "
-                            + ", ".join(f"{key} {value:.4g}" for key, value in moves.items())
-                            + f", thermal target off by up to {worst:.3f} K")
+            session = self.begin(f"level{index}_pass{attempt}", start_amp, presets)
+            try:
+                end = self.settle(session, amp, first, last, emphasis)
+                waves = self.write(session, "waves.txt", self.vectors())
+                self.check_presets(waves, presets)
+                time = waves["time"]
+                early_end = (end - width) * self.period
+                late_end = end * self.period
+                early = self.figures(waves, early_end)
+                late = self.figures(waves, late_end)
+                heated, present = self.thermal(waves, late_end)
+                points.append({name: (present[name], heated[name]) for name in heated})
+                steady = self.steady(points)
+                self.last_point = points[-1]
+                self.bias_presets = {node: power.dc(time, waves[f"v({node})"], self.f0, width, late_end)
+                                     for node in self.bias_nodes()}
+                electrical = power.settled(early, late)
+                thermal = power.thermal_converged(heated, present)
+                moves = power.settle_moves(early, late)
+                worst = max(abs(heated[name] - present[name]) for name in heated)
+                self.log.append(f"level {index} pass {attempt}: pin {pin_dbm:g} dBm, {end} periods, moves "
+                                + ", ".join(f"{key} {value:.4g}" for key, value in moves.items())
+                                + f", thermal target off by up to {worst:.3f} K")
+                tail = None
+                if electrical and thermal:
+                    result = self.summary(pin_dbm, waves, late_end, attempt)
+                    result["periods"] = end
+                    following_pin = following(result) if following is not None else None
+                    if following_pin is not None and not self.slow:
+                        tail = self.tail(session, amp, self.amplitude(following_pin), end)
+                        self.log.append(f"level {index} tail: {self.plan['tail_periods']} periods at "
+                                        f"{following_pin:g} dBm")
+            except SessionError as error:
+                self.end(session, failed=True)
+                raise BenchError(str(error)) from None
+            except BenchError:
+                self.end(session, failed=True)
+                raise
+            self.end(session)
             if electrical and thermal:
-                return self.summary(pin_dbm, waves, late_end, attempt), steady
+                return result, steady, tail
             self.retries += 1
             presets = steady
         raise BenchError(f"level {index} ({pin_dbm:g} dBm) did not settle in {self.plan['max_passes']} transients")
@@ -308,7 +587,7 @@ class Bench:
         the window's mean rise plus tau times its slope, taken from the means of a few periods at its ends.
         """
         time = waves["time"]
-        width = width or self.plan["window_periods"]
+        width = width or self.plan["thermal_window_periods"]
         if width % 2 or width < 4:
             raise BenchError(f"a thermal window of {width} periods has no two even parts at its ends")
         part = 2 * (width // 4)
@@ -363,7 +642,20 @@ class Bench:
     def short_transient(self, tag, pin_dbm, presets):
         """(mean rise, rth times dissipation) of every device over the last window of a short transient."""
         periods = self.plan["probe_periods"]
-        waves = self.run(tag, self.amplitude(pin_dbm), periods, presets)
+        step = self.period / self.plan["points_per_period"]
+        session = self.begin(tag, self.amplitude(pin_dbm), presets)
+        try:
+            session.run_until(f"tran {step:.6g} {(periods + 2) * self.period:.9g} 0 {step:.6g}",
+                              periods * self.period, 2 * step)
+            waves = self.write(session, "waves.txt", self.vectors())
+            self.check_presets(waves, presets)
+        except SessionError as error:
+            self.end(session, failed=True)
+            raise BenchError(str(error)) from None
+        except BenchError:
+            self.end(session, failed=True)
+            raise
+        self.end(session)
         heated, present = self.thermal(waves, periods * self.period, self.plan["probe_window_periods"])
         return {name: (present[name], heated[name]) for name in heated}
 
@@ -378,19 +670,6 @@ class Bench:
         found = [self.feedback.get(name, self.plan["thermal_feedback"]) for name in steady]
         self.log.append(f"level 0 feedback: {self.plan['probe_periods']} periods from {FEEDBACK_STEP_K:g} K above, "
                         f"k from {min(found):.3f} to {max(found):.3f}")
-
-    def short_run(self, index, pin_dbm, presets):
-        """Steady rises at a new level from a short transient, where the levels before it give no trend.
-
-        A few periods suffice, because each thermal node's mean over a window and its slope give rth times
-        the dissipation at once; the electrical start-up that is left moves the estimate far less than the
-        rise between two levels.
-        """
-        steady = self.steady([self.short_transient(f"level{index}_probe", pin_dbm, presets)])
-        worst = max(abs(steady[name] - presets[name]) for name in steady)
-        self.log.append(f"level {index} short run: pin {pin_dbm:g} dBm, {self.plan['probe_periods']} periods, "
-                        f"steady rise off the presets by up to {worst:.3f} K")
-        return steady
 
     def summary(self, pin_dbm, waves, end, passes):
         width = self.plan["window_periods"]
@@ -431,7 +710,28 @@ class Bench:
             "passes": passes,
         }
 
+    def next_pin(self, levels, done):
+        """The drive after the last of `done`, or None when the sweep has its compression or its level count."""
+        if len(done) < len(levels):
+            return levels[len(done)]
+        first, last = done[0], done[-1]
+        compression = (first["pout_dbm"] - first["pin_dbm"]) - (last["pout_dbm"] - last["pin_dbm"])
+        if compression >= self.plan["compression_db"] or len(levels) >= self.plan["max_levels"]:
+            return None
+        return levels[-1] + self.plan["step_db"]
+
     def sweep(self):
+        """Every level of the drive plan, from the first to the one past compression; the shared session
+        closes at the end, or is stopped if the sweep fails."""
+        try:
+            done = self._sweep()
+        except BaseException:
+            self.close_shared(failed=True)
+            raise
+        self.close_shared()
+        return done
+
+    def _sweep(self):
         levels = list(self.plan["levels_dbm"])
         if not levels or levels != sorted(levels):
             raise BenchError("the drive plan must rise")
@@ -439,31 +739,32 @@ class Bench:
             self.tune()
         done = []
         history = []
-        index = 0
+        presets = None
         while True:
-            presets = self.predict_presets(history, levels[index])
-            if len(history) == 1 and not self.slow:
-                presets = self.short_run(index, levels[index], presets)
-            result, targets = self.level(index, levels[index], presets)
+            index = len(done)
+            result, targets, tail = self.level(index, levels[index], presets,
+                                               lambda result: self.next_pin(levels, done + [result]))
             history.append((levels[index], targets))
             if index == 0 and not self.slow:
                 self.measure_feedback(levels[0], targets)
             done.append(result)
-            index += 1
-            if index < len(levels):
-                continue
-            compression = (done[0]["pout_dbm"] - done[0]["pin_dbm"]) - (result["pout_dbm"] - result["pin_dbm"])
-            if compression >= self.plan["compression_db"]:
-                return done
-            if len(levels) >= self.plan["max_levels"]:
+            following = self.next_pin(levels, done)
+            if following is None:
+                first, last = done[0], done[-1]
+                compression = (first["pout_dbm"] - first["pin_dbm"]) - (last["pout_dbm"] - last["pin_dbm"])
+                if compression >= self.plan["compression_db"]:
+                    return done
                 raise BenchError(f"Psat not bracketed: {compression:.2f} dB of compression after {len(levels)} levels")
-            levels.append(levels[-1] + self.plan["step_db"])
-
-
-@dataclass
-class Usage:
-    cpu: float
-    analysis: float
+            if following > levels[-1]:
+                levels.append(following)
+            if tail is not None:
+                point, self.bias_presets = tail
+                presets = self.steady([point])
+                worst = max(abs(presets[name] - targets[name]) for name in presets)
+                self.log.append(f"level {index + 1} presets from the tail of level {index}: steady rise off "
+                                f"level {index}'s by up to {worst:.3f} K")
+            else:
+                presets = self.predict_presets(history, following)
 
 
 def ngspice_run(folder, text):
@@ -489,9 +790,10 @@ def ngspice_run(folder, text):
     if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
         raise BenchError(f"ngspice failed in {folder} (see run.log)")
     match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", result.stdout)
-    if not match:
-        raise BenchError(f"{folder}: no analysis time in the ngspice output")
-    return log, Usage(cpu, float(match.group(1)))
+    iterations = re.search(r"^Total iterations = ([0-9]+)\s*$", result.stdout, re.M)
+    if not match or not iterations:
+        raise BenchError(f"{folder}: no analysis time or iteration count in the ngspice output")
+    return log, Usage(cpu, float(match.group(1)), int(iterations.group(1)))
 
 
 def _inside(time, f0, periods, end):
@@ -540,17 +842,18 @@ def read_waves(path, names):
     return waves
 
 
-def report(levels, hbts, cpu, runs, tuned, compression_db, out=sys.stdout, retries=0, analysis=None):
+def report(levels, hbts, cpu, runs, tuned, compression_db, out=sys.stdout, retries=0, analysis=None,
+           iterations=None):
     saturated = power.saturation([(level["pin_dbm"], level["pout_dbm"], level["pae_pct"]) for level in levels],
                                  compression_db)
     print(f"bench tuning at {tuned.frequency / 1e9:g} GHz: tank {tuned.ltank_side * 1e12:.1f} pH a side, "
           f"input {tuned.zin_side.real:.2f}{tuned.zin_side.imag:+.2f}j ohm a side matched by "
           f"{tuned.cmatch_side * 1e15:.1f} fF and {tuned.lmatch_side * 1e12:.1f} pH, "
           f"small-signal gain {tuned.gain_db:.2f} dB", file=out)
-    print("level  pin dBm  pout dBm  gain dB  PAE %  spur dBc  passes", file=out)
+    print("level  pin dBm  pout dBm  gain dB   PAE %  spur dBc  passes", file=out)
     for index, level in enumerate(levels):
-        print(f"{index:5d}  {level['pin_dbm']:7.2f}  {level['pout_dbm']:8.2f}  "
-              f"{level['pout_dbm'] - level['pin_dbm']:7.2f}  {level['pae_pct']:5.1f}  "
+        print(f"{index:5d}  {level['pin_dbm']:7.2f}  {level['pout_dbm']:8.3f}  "
+              f"{level['pout_dbm'] - level['pin_dbm']:7.3f}  {level['pae_pct']:6.2f}  "
               f"{level['spur_dbc']:8.1f}  {level['passes']:6d}", file=out)
     last = levels[-1]
     print(f"HBT peak V_CE at the largest drive, against BVceo {BVCEO} V and BVcbo {BVCBO} V", file=out)
@@ -583,6 +886,9 @@ def report(levels, hbts, cpu, runs, tuned, compression_db, out=sys.stdout, retri
     print(f"bench_cpu_s = {cpu:.3f}", file=out)
     if analysis is not None:
         print(f"bench_analysis_s = {analysis:.3f}", file=out)
+    if iterations is not None:
+        # the machine's speed moves CPU seconds by a third from one run to the next; this count does not
+        print(f"bench_iterations = {iterations}", file=out)
     print(f"bench_runs = {runs}", file=out)
     print(f"bench_retries = {retries}", file=out)
     return vce_name
@@ -621,7 +927,7 @@ def main(argv=None):
             if level["pdc_check_pct"] > 1.0:
                 raise BenchError(f"DC power by FFT and by integration differ by {level['pdc_check_pct']:.2f} %")
         report(levels, bench.hbts, bench.cpu, bench.runs, bench.tuned, bench.plan["compression_db"],
-               retries=bench.retries, analysis=bench.analysis)
+               retries=bench.retries, analysis=bench.analysis, iterations=bench.iterations)
     except (BenchError, ValueError, OSError) as error:
         print(f"power bench: {error}", file=sys.stderr)
         return 1

@@ -139,3 +139,42 @@ def tune(s_dd, frequency, z0=R_DIFF, series_block=None, q=math.inf):
     ltank_side = 1 / (omega * output.imag * (1 + loss ** 2)) / 2
     return Tuning(frequency, ltank_side, inductor / omega, shunt / omega, 10 * math.log10(gain), zin_side,
                   q, omega * ltank_side * loss, inductor * loss)
+
+
+def transfer(s_dd, frequency, tuned, z0=R_DIFF, series_block=None):
+    """Complex transducer voltage ratio of the tuned chain at `frequency`, its elements fixed at their tuning.
+
+    The chain is the one that tune() solves at its own frequency: shunt C and series L (with a series block)
+    at each input, the cell's differential two-port s_dd, and the tank inductor on each output side, between
+    100 ohm terminations. At the tuning frequency its magnitude squared is the tuned gain.
+    """
+    s = numpy.asarray(s_dd, dtype=complex)
+    if s.shape != (2, 2) or not numpy.all(numpy.isfinite(s)):
+        raise TuningError(f"expected a finite 2x2 S matrix, got {s!r}")
+    if frequency <= 0:
+        raise TuningError(f"frequency must be positive, got {frequency}")
+    omega = 2 * math.pi * frequency
+    y = _y(s, z0)
+    y11, y12, y21, y22 = y[0, 0], y[0, 1], y[1, 0], y[1, 1]
+    if y21 == 0:
+        raise TuningError("the cell has no forward transfer (y21 = 0)")
+    cell = -numpy.array([[y22, 1], [y11 * y22 - y12 * y21, y11]]) / y21
+    tank = 1 / (2 * complex(tuned.rtank_side, omega * tuned.ltank_side))
+    arm = complex(tuned.rmatch_side, omega * tuned.lmatch_side)
+    if series_block is not None:
+        arm += 1 / (1j * omega * series_block)
+    chain = _shunt(1j * omega * tuned.cmatch_side / 2) @ _series(2 * arm) @ cell @ _shunt(tank)
+    return 2 / (chain[0, 0] + chain[0, 1] / R_DIFF + chain[1, 0] * R_DIFF + chain[1, 1])
+
+
+def group_delay(below, above, tuned, z0=R_DIFF, series_block=None):
+    """Group delay in seconds of the tuned chain, from its transfer at two (frequency, s_dd) points either side.
+
+    The envelope of a tuned chain with one dominant resonance settles with a time constant equal to its group
+    delay at the centre, 2 Q / omega.
+    """
+    (f_low, s_low), (f_high, s_high) = below, above
+    if not 0 < f_low < f_high:
+        raise TuningError(f"the two frequencies must rise, got {f_low} and {f_high}")
+    ratio = transfer(s_high, f_high, tuned, z0, series_block) / transfer(s_low, f_low, tuned, z0, series_block)
+    return -math.atan2(ratio.imag, ratio.real) / (2 * math.pi * (f_high - f_low))
