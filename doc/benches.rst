@@ -137,8 +137,10 @@ Power bench
 -----------
 
 The plan file (``benches/plans/cascode_main.json``) holds the cell, the bench
-circuit, the supplies and the drive plan. The bench first runs the sp deck at
-the corner and takes the tuning from it. The transient circuit
+circuit, the supplies and the drive plan. The bench first runs the sp deck's
+circuit at the corner over three points (28 GHz and 50 MHz either side, in
+place of the deck's own sweep) and takes the tuning and the chain's group
+delay from them. The transient circuit
 (``benches/cascode_power.cir``) then drives the cell from a 100 ohm
 differential source through the tuned input match and a 0.3 pF series block
 (taken out of the match's inductor), biases it as the sp deck does (the
@@ -154,69 +156,91 @@ more on the coupling capacitors, and
 holds one drive of the extracted ``cascode_main`` at tt to the same Pout and
 DC power within 0.1 % under both solvers. The sp decks stay on Sparse.
 
-Each drive level is one transient of 60 periods (a warm-up of 40, then two
-windows of 10) with a step of a fortieth of a period, and every figure of the
-level comes from its last window. A level is settled when two rules hold.
+Each drive level is one transient with a step of a fortieth of a period,
+driven through one ngspice session (``kusrfcells.rf.session``: ngspice
+started with ``-p``, its commands written to its input and each answer read up
+to a marker that the bench echoes). The transient stops at checkpoints with
+``stop when time`` and ``resume``, so it runs only as long as its level needs,
+and every figure of the level comes from the last window before the
+checkpoint where it stopped. A level is settled when two rules hold.
 
-* Electrical: between the two windows the fundamental moves less than
-  0.02 dB and each supply's DC power moves less than 0.5 % of the total DC
-  power. A share of the total is used, not each supply's own current,
+* Electrical: between the last two windows of 6 periods the fundamental moves
+  less than 0.02 dB and each supply's DC power moves less than 0.5 % of the
+  total DC power. A share of the total is used, not each supply's own current,
   because the common-base bias current passes through zero as avalanche
   reverses it.
-* Thermal: every HBT's mean rise over the last window lies within 0.5 K of
-  rth times that window's dissipation. The model's thermal network is one rth
+* Thermal: every HBT's mean rise over the last 10 periods lies within 0.5 K of
+  rth times those periods' dissipation. The model's thermal network is one rth
   in parallel with cth, so rth times the dissipation is the mean rise plus tau
   times the slope, which the bench takes from the means of the first and the
-  last four periods of the window on each device's thermal node.
+  last four periods of the 10 on each device's thermal node.
 
 The electrical rule alone cannot see the thermal drift, because a level is
 far shorter than the 136-period time constant (rth x cth from the kit's model
-card at Nx = 1). A level that fails either rule is run once more from the
-steady rise that its last window predicts, up to three transients, and a
-level that still fails fails the run. The run prints the number of such
-retries as ``bench_retries``.
+card at Nx = 1). The first checkpoint falls at 22 periods (a warm-up of at
+least 10 and two windows of 6) and the next every 4 periods up to 52. The
+transient stops at the first checkpoint whose two windows pass the electrical
+rule, or at 52 periods, and both rules then judge it. A level that fails
+either rule is run once more from the steady rise that its last 10 periods
+predict, up to three transients, and a level that still fails fails the run.
+The run prints the number of such retries as ``bench_retries``.
 
-Each transient presets the HBTs' thermal nodes with ``.ic``. The first level
-starts from the operating point, which holds the quiescent rise. The second
-level starts from a short transient of 12 periods at its own drive, preset
-to the first level's rise, whose last four periods give each device's steady
-rise. Later levels take a straight line through the steady rises of the last
-two levels against the drive amplitude, because the dissipation of the
-class-AB stage follows its current swing. The dissipation also moves with the
-temperature, by k kelvin of rth times the dissipation for each kelvin of
-rise, so the steady rise lies 1 / (1 - k) further out than rth times the
-dissipation. After the first level the bench runs a short transient of
-12 periods at the same drive with every thermal node preset 2 K above its
-settled rise, and the two (mean rise, rth times dissipation) points give each
-device's k. On the extracted ``cascode_main`` k came out between 0 and 0.59
-over the devices at every corner. A level that needs a second transient
-updates k from its two transients. Every steady rise, for the presets of a
-retry and for the prediction of the next level, is taken with k
-(the plan's ``thermal_feedback`` stands in for a device whose rise did not
-move by 0.05 K).
+The input match rings up over several periods, which a plain start leaves to
+the warm-up. The bench takes the group delay of the tuned chain (the cell's
+differential two-port between the bench's match and tank) from the tuning
+sweep at 28 GHz and 50 MHz either side, and drives the first 4 periods of each
+transient at 1 / (1 - exp(-4 T / delay)) times the level's amplitude (at most
+3 times), the multiple that brings a one-pole envelope with that time constant
+to its final value at 4 periods. On the extracted ``cascode_main`` at tt the
+delay came out at 4.39 periods and the multiple at 1.67.
 
-The warm-up is set by the input match, which rings up over tens of periods
-where the extracted input resistance is lowest. With 30 periods, 5 of the 30
-mismatch samples at ff_cold left the fundamental moving 0.020 to 0.022 dB
-between the windows at -10 dBm in every transient (``.ci/run`` at commit
-85c98c0), and the runs failed.
+Each transient presets the HBTs' thermal nodes and the plan's ``bias_nodes``
+with ``.ic``. The first level starts from the operating point, which holds the
+quiescent rise, in a session of its own. After the first level a short
+transient of 8 periods at the same drive, with every thermal node preset 2 K
+above its settled rise, gives each device's thermal feedback k from the two
+(mean rise, rth times dissipation) points over their last 4 periods: the
+dissipation moves with the temperature, by k kelvin of rth times the
+dissipation for each kelvin of rise, so the steady rise lies 1 / (1 - k)
+further out than rth times the dissipation. On the extracted ``cascode_main``
+at tt k came out between 0.013 and 0.594 over the devices. A level that needs
+a second transient updates k from its two transients (the plan's
+``thermal_feedback`` stands in for a device whose rise did not move by
+0.05 K).
 
-The bias networks inside the cells settle over tens of periods under drive
-(the common-base regulator's ``VCB`` with a time constant near 20 periods),
-so the plan's ``bias_nodes`` are preset with ``.ic`` to their mean over the
-last window of the transient before, as the thermal nodes are. The base feed
-is preset on ``IN_P`` rather than on ``VBB``: on the schematic, KLU stopped
-("out of memory") on an ``.ic`` on ``VBB`` beside those on the thermal nodes,
-and an ``.ic`` on both bases closes a loop of forced nodes and chokes.
+When a level has settled and the sweep has a next level, its transient runs on
+for 12 periods at the next level's drive (with the same 4 periods of
+emphasis on the step), and the last 4 of them give each device's rise and
+rth times its dissipation at the next drive and the bias nodes' means. The
+next level starts from the steady rise that these give with k, and from those
+bias means. The bias networks inside the cells settle over tens of periods
+under drive (the common-base regulator's ``VCB`` with a time constant near
+20 periods), which is why they are preset as the thermal nodes are. The base
+feed is preset on ``IN_P`` rather than on ``VBB``: on the schematic, KLU
+stopped ("out of memory") on an ``.ic`` on ``VBB`` beside those on the thermal
+nodes, and an ``.ic`` on both bases closes a loop of forced nodes and chokes.
+
+Every transient after the first level (the feedback probe, the later levels
+and any retry) shares one ngspice session. Its circuit is loaded once with
+the amplitude and every preset as a parameter (``.param presetN`` and
+``.ic v(node)={presetN}``), and each later transient sets them with
+``alterparam`` and ``reset``, which spares the loading of the kit's models and
+the extracted netlist for each transient. ``reset`` also clears the list of
+saved vectors, so the bench saves them again after each one. The bench fails
+when ngspice does not answer ``reset`` with its re-load, when a preset node's
+first point differs from its preset, or when a source's sine amplitude is not
+the plan's share of the level's.
 
 With ``--slow`` the bench is its own reference: each level waits three
-thermal time constants (408 periods) before its two windows, from the same
-presets, under the same rules.
+thermal time constants (408 periods) before its two windows, without the
+emphasis and without the tail, from presets on a straight line through the
+steady rises of the last two levels against the drive amplitude.
 
 The fast bench was held to the slow one once, outside CI, on signoff's
-extraction of ``cascode_main`` and on its schematic at tt, each run alone on
-one core with the corner's models: the slow runs at commit e136fd5 and the
-fast ones at commit 5acf8a9 (the slow mode did not change between the two).
+extraction of ``cascode_main`` and on its schematic at every corner, each run
+alone on one core of the 8-core AMD EPYC machine with the corner's models
+(the decks that ``signoff sim signoff/cascode.toml power --samples 0`` wrote),
+all at commit c20faef.
 
 .. list-table::
    :header-rows: 1
@@ -228,32 +252,62 @@ fast ones at commit 5acf8a9 (the slow mode did not change between the two).
      - pae_bo6_pct fast / slow
    * - extracted
      - tt
-     - 15.371 / 15.369
-     - 29.286 / 29.275
-     - 14.497 / 14.513
+     - 15.365 / 15.368
+     - 29.253 / 29.275
+     - 14.471 / 14.513
    * - extracted
      - ss_hot
-     - 13.751 / 13.750
-     - 24.980 / 24.975
-     - 12.186 / 12.189
+     - 13.791 / 13.750
+     - 25.075 / 24.975
+     - 12.261 / 12.189
    * - extracted
      - ff_cold
-     - 16.487 / 16.495
-     - 31.380 / 31.362
-     - 17.264 / 17.274
+     - 16.475 / 16.496
+     - 31.385 / 31.365
+     - 17.228 / 17.274
    * - schematic
      - tt
-     - 15.461 / 15.455
-     - 28.928 / 28.920
-     - 14.616 / 14.608
+     - 15.456 / 15.456
+     - 28.906 / 28.921
+     - 14.609 / 14.608
+   * - schematic
+     - ss_hot
+     - 13.910 / 13.859
+     - 25.214 / 25.077
+     - 12.469 / 12.372
+   * - schematic
+     - ff_cold
+     - 16.705 / 16.715
+     - 30.811 / 30.737
+     - 18.340 / 18.362
 
-Every difference lies within 0.008 dB and 0.02 PAE points, against the
-0.05 dB and 0.3 points asked. At ss_hot the first level past 1 dB of
-compression (-10 dBm available, 1.21 dB) gave 5.938 against 5.931 dBm and
-8.70 against 8.70 % PAE, and no level of the three corners differs by more
-than 0.02 dB or 0.03 points. In CI,
+On the extracted cell every difference lies within 0.05 dB and 0.3 PAE
+points, the largest being psat at ss_hot (+0.041 dB) and pae_bo6 at ff_cold
+(-0.046 points). At ss_hot the first level past 1 dB of compression (-10 dBm
+available, 1.21 dB) gave 5.935 against 5.930 dBm and 8.70 against 8.70 % PAE.
+No level of the three corners differs by more than 0.035 dB or 0.11 points;
+the largest is at ss_hot at 0 dBm (13.627 against 13.592 dBm, 24.90 against
+24.79 %).
+
+On the schematic at ss_hot psat misses by 0.001 dB: +0.051 dB (13.910 against
+13.859 dBm). No level there differs by more than 0.023 dB, but psat is
+interpolated at the 4 dB crossing between -4 and 0 dBm, and the gain at 0 dBm
+moves the crossing as well as the output, so the level's +0.023 dB becomes
++0.051 dB in psat. The fast mode reads high at the level near 4 dB of
+compression at ss_hot on both views. An electrical rule of 0.01 dB in place
+of 0.02 dB (an experiment outside the bench, same commit) brought the
+schematic to +0.023 dB and left the extracted cell at +0.041 dB, for 4 to 8 %
+more Newton iterations on the extracted cell, so the electrical window does not
+explain the extracted cell's part of it; that cause is not found. The miss is
+listed here and in the issue's closing note; CI holds the schematic at tt
+only.
+
+In CI,
 ``tests/test_power_bench.py::test_fast_and_slow_modes_agree_on_the_schematic``
-runs both modes on the schematic at tt and holds the same limits.
+runs both modes on the schematic at tt and holds the same limits, and
+``tests/test_power_bench.py::test_planted_5_k_preset_is_caught_on_the_schematic``
+starts a level 5 K above its settled rise, which passes the electrical rule
+and fails the thermal one, and needs a retry that settles.
 
 The drive plan starts at -25, -10, -4 and 0 dBm of available power and adds
 3 dB steps, up to 6 levels, until the gain has compressed by at least 4 dB
@@ -293,6 +347,19 @@ and sample, because a PA that divides or oscillates under drive keeps a steady
 fundamental and steady supply currents, and would pass the power and PAE rows
 and every small-signal K row (design review S1).
 
+The fast mode's window is not steady enough for that figure yet. On the
+extracted ``cascode_main`` at commit c20faef it read -37.2 to -41.4 dBc over
+the three corners, against -58.0 to -107.2 dBc in the slow mode. At tt at
+0 dBm the largest lines of the 6-period window lie at f0/6 and at 2 f0 + f0/6
+in the differential output (-43.2 and -39.4 dBc) and at 5 f0/6 in the
+common-mode (-43.0 dBc); a 10-period window of the same record puts them at
+5.6 GHz and at f0 and 2 f0 shifted by 5.6 GHz (-41.6 dBc at 5.6 GHz, -38.4 dBc
+at 61.6 GHz). That is a ring near 5.6 GHz, started by the drive's step and
+mixed with the harmonics, which the 408 periods of the slow mode let decay.
+Until the figure tells a ring that decays from a steady line, the fast mode's
+``spur_dbc`` cannot judge the ``doherty_pa`` row at -40 dBc, and that row
+stays in ``signoff/pending`` with this reason.
+
 The fundamental is integrated by trapezoids on the record's own points.
 Linear resampling of a record stepped at a fortieth of a period read a sine's
 power 0.41 % low. The DC power of each supply is computed twice, from bin 0 of
@@ -324,8 +391,10 @@ PAE.
      - user and system CPU time of the run's ngspice processes (``getrusage`` of the children)
    * - ``bench_analysis_s``
      - the sum of ngspice's own total analysis time, which follows elapsed time on a busy machine
+   * - ``bench_iterations``
+     - Newton iterations of every analysis of the run, summed from ngspice's ``rusage all`` (a measure of cost that does not move with the machine's speed)
    * - ``bench_runs``, ``bench_retries``
-     - ngspice runs of the bench, and transients that a level needed beyond its first
+     - the tuning sweep and every transient of the bench, and transients that a level needed beyond its first
 
 Noise bench
 -----------

@@ -499,11 +499,14 @@ their fixes are the power bench's.
        remaining error, so 0.02 dB between windows passes with 0.29 dB still
        to come.
      - corrupts Psat and PAE
-     - Each level is one transient judged by the electrical rule and a
-       thermal rule (every device's mean rise over the last window within
-       0.5 K of rth times that window's dissipation), retried from the
-       steady rise, with the retries printed. The fast bench is held to the
-       slow one (three thermal time constants a level).
+     - Each level is one transient judged by the electrical rule on two
+       windows of 6 periods and a thermal rule (every device's mean rise
+       over the last 10 periods within 0.5 K of rth times their
+       dissipation), retried from the steady rise, with the retries printed.
+       The fast bench is held to the slow one (three thermal time constants
+       a level); at commit c20faef the extracted cell holds within 0.05 dB
+       and 0.3 points at every corner, and the schematic at ss_hot misses
+       psat by 0.001 dB (listed in ``doc/benches.rst``).
      - ``tests/test_power_bench.py::test_thermal_rule_catches_a_preset_5_k_off``,
        ``test_planted_5_k_preset_is_caught_on_the_schematic``,
        ``test_fast_and_slow_modes_agree_on_the_schematic``; cross-check table
@@ -523,8 +526,10 @@ their fixes are the power bench's.
      - The bench's CPU is the children's user and system time, with the
        retries counted; the slow cross-check runs in CI once on the
        schematic at tt, and on the extracted cell at every corner outside CI.
-       The fast bench costs 25 to 39 s a run on the extracted cell, over the
-       15 s asked, because two or three levels a run need a retry.
+       At commit c20faef the fast bench costs 6.7 to 9.4 s a run on the
+       extracted cell on the AMD EPYC machine (19868 to 29616 Newton
+       iterations, no retry), and the same counts took 15.8 to 20.8 s on the
+       2.0 GHz Xeon of an earlier session.
      - Cost table in ``doc/reports/flow_times.rst``.
    * - P6
      - A Psat rule on incremental gain stops at the Doherty's dip, where the

@@ -195,7 +195,7 @@ def test_group_delay_against_the_phase_slope_and_the_tank():
     slope = -(phase[1] - phase[0]) / (2 * math.pi * 2 * fine)
     assert delay == pytest.approx(slope, rel=0.01)
     # a unilateral cell's delay is that of its input network plus that of its output tank; the tank is 20 fF
-    # across the pair, tuned out, in parallel with 0.004 S and the 100 ohm load: 2 C / G by hand
+    # across the pair, tuned out, in parallel with 0.004 S and the 100 ohm load, whose delay is 2 C / G
     def input_phase(f):
         omega = 2 * math.pi * f
         arm = 2 * (tuned.rmatch_side + 1j * omega * tuned.lmatch_side + 1 / (1j * omega * 0.3e-12))

@@ -273,3 +273,111 @@ while other work used the machine's other cores, took 18 min 42 s of wall
 time and 33 min of CPU (1911 s user, 48 s system), against the 60 minute
 limit. pytest took 3 min 19 s of it, of which the fast and slow power runs on
 the schematic are about 2 min.
+
+Cost of the power bench in one ngspice session
+-----------------------------------------------
+
+The power bench at commit c20faef (``doc/benches.rst``: each level's
+transient stopped at the first checkpoint that passes, later levels in one
+shared session, windows of 6 periods and a thermal window of 10) was run
+three times at each corner on signoff's extraction of ``cascode_main`` and on
+its schematic, each run alone on one core of the 8-core AMD EPYC machine
+while other bench runs held other cores, from the decks that
+``signoff sim signoff/cascode.toml power --corner C --samples 0`` (with
+``--schematic`` for the schematic) wrote. The CPU is ``bench_cpu_s``, the
+user and system time of the bench's ngspice processes, which includes the
+tuning sweep and every retry. The three runs of a corner gave the same
+figures and the same Newton iteration count to the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - corner
+     - CPU s (median, range of 3)
+     - Newton iterations
+     - us an iteration
+     - retries
+     - target s
+   * - extracted
+     - tt
+     - 6.73 (6.33 to 7.11)
+     - 19868
+     - 339
+     - 0
+     - 15
+   * - extracted
+     - ss_hot
+     - 8.73 (8.30 to 9.54)
+     - 23388
+     - 373
+     - 0
+     - 15
+   * - extracted
+     - ff_cold
+     - 9.38 (9.22 to 9.87)
+     - 29616
+     - 317
+     - 0
+     - 15
+   * - schematic
+     - tt
+     - 5.43 (5.08 to 6.04)
+     - 18812
+     - 289
+     - 0
+     - 15
+   * - schematic
+     - ss_hot
+     - 5.15 (4.78 to 6.29)
+     - 18344
+     - 281
+     - 0
+     - 15
+   * - schematic
+     - ff_cold
+     - 6.09 (5.94 to 6.15)
+     - 25316
+     - 241
+     - 0
+     - 15
+
+Every run meets the 15 s target on this machine, the worst (extracted,
+ff_cold) with 34 % to spare. The iteration count is the figure to carry to
+another machine: the same plan, run in an earlier session on the 8-core
+2.0 GHz Xeon of the tables above (whose run folders were not kept), gave the
+same counts at 700 to 800 us an iteration, 15.8, 17.8 and 20.8 s at tt,
+ss_hot and ff_cold, which misses the target there by up to 39 %. The CI
+machine's speed decides which of the two holds for ``.ci/run``.
+
+The slow reference of the same commit (408 periods of warm-up a level) took
+61.8, 75.2 and 97.9 s at tt, ss_hot and ff_cold on the extracted cell,
+226316 to 360007 iterations, 7.9 to 12.2 times the fast mode.
+
+What was run on the way, each at the three corners on the extracted cell
+(earlier sessions, on the Xeon, one run a setting unless said):
+
+* One ngspice process a transient, each loading the kit's models and the
+  netlist (0.2 to 0.5 s of CPU a transient), against one shared session whose
+  circuit is reset between transients (about 0.05 s): the same figures to
+  the last digit, about 0.3 s saved a transient.
+* Windows of 10 periods (thermal window 10) against windows of 6 (thermal
+  window 10): 23587, 28707 and 34859 iterations against 19868, 23388 and
+  29616, 15 to 19 % fewer, with the figures of the cross-check in
+  ``doc/benches.rst``. Windows of 6 with a thermal window of 6 left thermal
+  errors up to 0.49 K against the 0.5 K rule, too close to it, and the
+  thermal window went back to 10.
+* A tail of 10 periods, and a warm-up of at least 8 periods: two retries at
+  ff_cold, which cost more than they saved.
+* ngspice's abstol, vntol, reltol (2e-3) and chgtol: iteration counts moved by
+  2 % or less, and reltol is the kit's.
+* A fixed emphasis of 1.8 times the drive in place of the one from the group
+  delay, a transient that does not save its first periods (tstart), and a
+  prediction of the next level's rises from the last levels in place of the
+  tail were run and not kept; their figures are not recorded here.
+
+Where the time goes, from ngspice's ``rusage all`` and a profile of one run
+at tt on the extracted cell in an earlier session: about 60 % in ngspice's own transient code (device load 2.05
+of 3.29 s of analysis, KLU's factor 0.7 s) and about 17 % in the HBT model's
+compiled code, so the remaining cost is the periods and the Newton iterations
+themselves.

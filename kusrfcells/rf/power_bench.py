@@ -8,6 +8,7 @@ steady rise that its own last window predicts, up to the plan's count.
 """
 
 import argparse
+import contextlib
 import json
 import math
 import os
@@ -454,6 +455,19 @@ class Bench:
         self.analysis += usage.analysis
         self.iterations += usage.iterations
 
+    @contextlib.contextmanager
+    def transient(self, session):
+        """Ends `session` after the body; a body that fails ends it as failed, its error as a BenchError."""
+        try:
+            yield session
+        except SessionError as error:
+            self.end(session, failed=True)
+            raise BenchError(str(error)) from None
+        except BenchError:
+            self.end(session, failed=True)
+            raise
+        self.end(session)
+
     def close_shared(self, failed=False):
         if self.shared is not None:
             session = self.shared
@@ -536,7 +550,7 @@ class Bench:
         points = []
         for attempt in range(1, self.plan["max_passes"] + 1):
             session = self.begin(f"level{index}_pass{attempt}", start_amp, presets)
-            try:
+            with self.transient(session):
                 end = self.settle(session, amp, first, last, emphasis)
                 waves = self.write(session, "waves.txt", self.vectors())
                 self.check_presets(waves, presets)
@@ -567,13 +581,6 @@ class Bench:
                         tail = self.tail(session, amp, self.amplitude(following_pin), end)
                         self.log.append(f"level {index} tail: {self.plan['tail_periods']} periods at "
                                         f"{following_pin:g} dBm")
-            except SessionError as error:
-                self.end(session, failed=True)
-                raise BenchError(str(error)) from None
-            except BenchError:
-                self.end(session, failed=True)
-                raise
-            self.end(session)
             if electrical and thermal:
                 return result, steady, tail
             self.retries += 1
@@ -644,18 +651,11 @@ class Bench:
         periods = self.plan["probe_periods"]
         step = self.period / self.plan["points_per_period"]
         session = self.begin(tag, self.amplitude(pin_dbm), presets)
-        try:
+        with self.transient(session):
             session.run_until(f"tran {step:.6g} {(periods + 2) * self.period:.9g} 0 {step:.6g}",
                               periods * self.period, 2 * step)
             waves = self.write(session, "waves.txt", self.vectors())
             self.check_presets(waves, presets)
-        except SessionError as error:
-            self.end(session, failed=True)
-            raise BenchError(str(error)) from None
-        except BenchError:
-            self.end(session, failed=True)
-            raise
-        self.end(session)
         heated, present = self.thermal(waves, periods * self.period, self.plan["probe_window_periods"])
         return {name: (present[name], heated[name]) for name in heated}
 
