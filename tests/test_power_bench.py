@@ -443,6 +443,8 @@ def test_fast_and_slow_modes_agree_on_the_schematic(tmp_path):
         curve = [(level["pin_dbm"], level["pout_dbm"], level["pae_pct"]) for level in levels]
         saturated = power.saturation(curve, bench.plan["compression_db"])
         figures[mode] = (saturated.psat_dbm, saturated.pae_peak_pct, power.backoff_pae(saturated.curve))
+        # the device currents swing under drive; a record that held the operating point's value would not
+        assert any(peak > 1.2 * mean for peak, mean in levels[-1]["emitter"].values()), mode
     fast, slow = figures["fast"], figures["slow"]
     assert fast[0] == pytest.approx(slow[0], abs=0.05)
     assert fast[1] == pytest.approx(slow[1], abs=0.3)

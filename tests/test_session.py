@@ -108,3 +108,20 @@ def test_a_tally_without_counts_fails(tmp_path, monkeypatch):
         session.tally()
     monkeypatch.undo()
     session.abort()
+
+
+def test_device_vectors_are_recorded_through_pauses(tmp_path):
+    # the collector current is the current through RC at every point, not the operating point's value
+    session = Session(tmp_path, (CASES / "session_bjt.sp").read_text())
+    session.save(["@q1[ic]", "v(c)"])
+    session.run_until(f"tran {STEP} {4 * PERIOD} 0 {STEP}", 1.5 * PERIOD, 2 * STEP)
+    session.run_until(None, 3.25 * PERIOD, 2 * STEP)
+    session.command("wrdata waves.txt @q1[ic] v(c)")
+    session.close()
+    rows = [line.split() for line in (tmp_path / "waves.txt").read_text().splitlines()]
+    current = [float(row[1]) for row in rows]
+    collector = [float(row[3]) for row in rows]
+    assert max(current) - min(current) > 1e-5
+    for ic, vc in zip(current, collector):
+        # wrdata keeps nine digits of v(c), about four of 2 V - v(c)
+        assert ic == pytest.approx((2.0 - vc) / 1e3, rel=1e-3)

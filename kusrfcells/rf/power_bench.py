@@ -415,9 +415,9 @@ class Bench:
                 self.restart(session, amp, presets)
             if session is self.shared:
                 self.runs_shared += 1
-            for command in ("set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                            f"save {' '.join(self.vectors())}"):
+            for command in ("set num_threads=1", "set wr_singlescale", "set wr_vecnames"):
                 session.command(command)
+            session.save(self.vectors())
             self.check_drive(session, amp)
         except (SessionError, BenchError):
             self.end(session, failed=True)

@@ -57,6 +57,7 @@ class Session:
         except OSError as error:
             raise SessionError(f"cannot start {program}: {error}") from None
         self.usage = None
+        self.saved = []
         # ngspice counts analysis time and iterations for each circuit; a reset starts them again
         self.analysis = 0.0
         self.iterations = 0
@@ -88,13 +89,22 @@ class Session:
             raise SessionError(f"{self.folder}: ngspice failed on '{text}' (see run.log)")
         return output
 
+    def save(self, vectors):
+        """The vectors that every transient from here on records."""
+        self.saved = list(vectors)
+        self.command(f"save {' '.join(self.saved)}")
+
     def run_until(self, start, stop_time, slack):
         """Start (`start` is the tran command) or resume the transient and pause it past stop_time seconds.
 
         The pause must come within `slack` seconds after stop_time; a later one (ngspice tests the condition
         only on points that it keeps) fails.
         """
+        # delete all drops the saves with the stops; before a transient starts that would leave device
+        # vectors such as @q[ic] out of the record, so they are saved again
         self.command("delete all")
+        if start and self.saved:
+            self.command(f"save {' '.join(self.saved)}")
         self.command(f"stop when time > {stop_time:.12g}")
         output = self.command(start or "resume")
         if not STOP_MET.search(output):
