@@ -1,6 +1,7 @@
 """Every cell the project builds, by name."""
 
 from .blocks.cascode import CascodeMain
+from .blocks.doherty_pa import DohertyPA
 from .primitives.bias import CURRENTS, PORTS, aux_bias, main_bias
 from .primitives.hbt_array import HbtArray
 from .primitives.section import QuarterWave
@@ -43,4 +44,5 @@ def catalogue():
                     output_r_l=7.97, output_c_size=21.6, bias=tuple(main_bias()), bias_currents=CURRENTS),
         CascodeMain(name="cascode_aux", bias=tuple(aux_bias()), bias_currents=CURRENTS),
     ]
+    cells.append(DohertyPA(main=cells[-2], aux=cells[-1]))
     return {cell.name: cell for cell in cells}

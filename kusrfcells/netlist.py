@@ -24,7 +24,14 @@ def render(spec):
     if unused:
         raise ValueError(f"{spec.name}: ports without a device: {unused}")
     generator = GENERATOR + " --cut" if hasattr(spec, "kept") else GENERATOR
-    return environment.get_template("subckt.spice.j2").render(cell=schematic, generator=generator)
+    text = environment.get_template("subckt.spice.j2").render(cell=schematic, generator=generator)
+    # a block's file carries every cell that it instantiates, so that it stands alone
+    done = {spec.name}
+    for cell in getattr(spec, "subcells", lambda: [])():
+        if cell.name not in done:
+            done.add(cell.name)
+            text += render(cell)
+    return text
 
 
 def main(argv=None):

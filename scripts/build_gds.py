@@ -44,6 +44,12 @@ def main():
         raise SystemExit(f"unknown cells: {unknown}")
     os.makedirs(outdir, exist_ok=True)
     for name in wanted or list(cells):
+        # a block drawn only as a schematic so far
+        if not hasattr(cells[name], "draw"):
+            if name in wanted:
+                raise SystemExit(f"{name} has no layout yet")
+            print(f"no layout yet: {name}")
+            continue
         build(cells[name], os.path.join(outdir, name + ".gds"))
         print(f"wrote {outdir}/{name}.gds")
 

@@ -110,3 +110,60 @@ def test_garbled_load_fails():
     sections = doherty.sections()
     with pytest.raises(doherty.SizingError):
         doherty.load_modulation(0.5, sections["t1"], sections["t2"], load=0)
+
+
+def _network_input(elements, load, frequency=doherty.F0):
+    """Input impedance of a ladder of ('shunt_l' | 'series_c', value) from the input side onto a load."""
+    omega = 2 * math.pi * frequency
+    impedance = load
+    for kind, value in reversed(elements):
+        if kind == "series_c":
+            impedance = impedance + 1 / (1j * omega * value)
+        else:
+            impedance = 1 / (1 / impedance + 1 / (1j * omega * value))
+    return impedance
+
+
+def test_input_match_against_hand_values():
+    # Q = sqrt(sqrt(2) - 1) = 0.6436 a section; 50 ohm / (Q omega) = 441.6 pH, 1 / (omega Q 35.36 ohm) = 249.8 fF
+    first, second = doherty.input_match()
+    assert first.shunt_l == pytest.approx(441.6e-12, rel=1e-3)
+    assert first.series_c == pytest.approx(249.8e-15, rel=1e-3)
+    assert second.shunt_l == pytest.approx(312.3e-12, rel=1e-3)
+    assert second.series_c == pytest.approx(353.3e-15, rel=1e-3)
+    chain = [("shunt_l", first.shunt_l), ("series_c", first.series_c),
+             ("shunt_l", second.shunt_l), ("series_c", second.series_c)]
+    assert _network_input(chain, 25.0) == pytest.approx(50.0, abs=1e-6)
+
+
+def test_branch_match_brings_the_input_to_the_branch_resistance():
+    # G = 2.51 mS and B = 18.4 mS: the net susceptance left is -sqrt(G/50 - G^2) = -6.63 mS,
+    # so 1 / (omega L) = 25.03 mS (227.1 pH) and the series C cancels 132.2 ohm (43.0 fF)
+    match = doherty.branch_match("main", 2.51e-3, 18.4e-3)
+    assert match.shunt_l == pytest.approx(227.1e-12, rel=2e-3)
+    assert match.series_c == pytest.approx(43.07e-15, rel=2e-3)
+    omega = 2 * math.pi * doherty.F0
+    load = 1 / complex(2.51e-3, 18.4e-3)
+    seen = _network_input([("series_c", match.series_c), ("shunt_l", match.shunt_l)], load)
+    assert seen == pytest.approx(50.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("conductance, fits", [(0.999 / 50, True), (1.001 / 50, False)])
+def test_branch_match_needs_a_parallel_resistance_above_the_branch(conductance, fits):
+    if fits:
+        assert doherty.branch_match("main", conductance, 10e-3).series_c > 0
+    else:
+        with pytest.raises(doherty.SizingError, match="not above 50 ohm"):
+            doherty.branch_match("main", conductance, 10e-3)
+
+
+@pytest.mark.parametrize("conductance, susceptance", [(0.0, 1e-3), (-1e-3, 1e-3), ("x", 1e-3), (1e-3, float("nan"))])
+def test_garbled_branch_input_fails(conductance, susceptance):
+    with pytest.raises(doherty.SizingError):
+        doherty.branch_match("main", conductance, susceptance)
+
+
+@pytest.mark.parametrize("high, low, sections", [(25.0, 50.0, 2), (50.0, 50.0, 2), (50.0, 25.0, 0), (50.0, 25.0, 1.5)])
+def test_input_match_refuses_a_step_up_or_no_sections(high, low, sections):
+    with pytest.raises(doherty.SizingError):
+        doherty.input_match(high, low, sections)

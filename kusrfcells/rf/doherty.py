@@ -162,3 +162,59 @@ def closed_form(ratio, z_t1=Z_T1, z_t2=Z_T2, load=R_LOAD):
     main = z_t1 ** 2 * load / z_t2 ** 2 - z_t1 * ratio
     aux = math.inf if ratio == 0 else z_t1 / ratio
     return main, aux
+
+
+# matching networks of the stage's input
+
+# each branch at the split junction, so the junction sits at half of it
+R_BRANCH = 50.0
+R_SOURCE = 50.0
+INPUT_SECTIONS = 2
+
+
+@dataclass(frozen=True)
+class HighPass:
+    """Shunt L at the high-resistance end, series C towards the low one."""
+    name: str
+    shunt_l: float
+    series_c: float
+
+
+def branch_match(name, conductance, susceptance, resistance=R_BRANCH, frequency=F0):
+    """Shunt L across an input of G + jB and a series C ahead of it, so that the pair looks like `resistance`.
+
+    The shunt L also feeds the base bias, and the series C blocks it from the junction. The input's
+    parallel resistance 1/G must be above `resistance`.
+    """
+    conductance = _positive(f"{name}: conductance", conductance)
+    susceptance = _number(f"{name}: susceptance", susceptance, zero_allowed=True)
+    resistance = _positive(f"{name}: resistance", resistance)
+    frequency = _positive(f"{name}: frequency", frequency)
+    if conductance * resistance >= 1:
+        raise SizingError(f"{name}: a parallel resistance of {1 / conductance:.1f} ohm is not above {resistance:g} ohm")
+    omega = 2 * math.pi * frequency
+    # the net susceptance left at the input must be inductive, -sqrt(G/R - G^2)
+    left = -math.sqrt(conductance / resistance - conductance ** 2)
+    shunt_l = 1 / (omega * (susceptance - left))
+    reactance = -left / (conductance ** 2 + left ** 2)
+    return HighPass(name, shunt_l, 1 / (omega * reactance))
+
+
+def input_match(high=R_SOURCE, low=R_BRANCH / 2, sections=INPUT_SECTIONS, frequency=F0):
+    """High-pass L-sections of equal Q from the source down to the junction; the series Cs block DC."""
+    high = _positive("source resistance", high)
+    low = _positive("junction resistance", low)
+    frequency = _positive("frequency", frequency)
+    if not isinstance(sections, int) or sections < 1:
+        raise SizingError(f"sections must be a whole number of at least 1, got {sections!r}")
+    if low >= high:
+        raise SizingError(f"the junction's {low:g} ohm must be below the source's {high:g} ohm")
+    omega = 2 * math.pi * frequency
+    ratio = (high / low) ** (1 / sections)
+    quality = math.sqrt(ratio - 1)
+    found = []
+    for index in range(sections):
+        upper = high / ratio ** index
+        lower = upper / ratio
+        found.append(HighPass(f"in{index + 1}", upper / (quality * omega), 1 / (omega * quality * lower)))
+    return found
