@@ -13,14 +13,17 @@ def test_first_line_names_generator():
     assert text.rstrip().endswith(".ends hbt_quad")
 
 
-def test_only_kit_devices_are_instantiated():
-    kit = {"npn13G2", "rppd", "rhigh", "cap_cmim", "inductor2"}
+def test_only_kit_devices_and_own_cells_are_instantiated():
+    kit = {"npn13G2", "rppd", "rhigh", "cap_cmim", "inductor2", "sg13_lv_nmos", "sg13_hv_pmos"}
     for spec in catalogue().values():
-        for line in render(spec).splitlines():
+        text = render(spec)
+        # a block's own cells come with it in the same file
+        own = {line.split()[1] for line in text.splitlines() if line.startswith(".subckt")}
+        for line in text.splitlines():
             if line.startswith("X"):
                 words = line.split()
                 models = [word for word in words if "=" not in word][1:]
-                assert models[-1] in kit, line
+                assert models[-1] in kit | (own - {spec.name}), line
 
 
 def test_tiles_keep_copies_apart():
