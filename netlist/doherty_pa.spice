@@ -1,25 +1,22 @@
 * doherty_pa: written by python -m kusrfcells.netlist from kusrfcells.cells; edit the Python, not this file
 .subckt doherty_pa RFIN_P RFIN_N RFOUT_P RFOUT_N VCC VDD_BIAS IREF VSS
-XLIN1P RFIN_P VSS VSS inductor2 w=7.5u s=2.1u d=120.7u nr_r=1
-XCIN1P RFIN_P JIN1_P cap_cmim w=12.85u l=12.85u m=1
-XLIN2P JIN1_P VSS VSS inductor2 w=8.5u s=2.1u d=99.92u nr_r=1
-XCIN2P JIN1_P J_P cap_cmim w=15.29u l=15.29u m=1
-XLIN1N RFIN_N VSS VSS inductor2 w=7.5u s=2.1u d=120.7u nr_r=1
-XCIN1N RFIN_N JIN1_N cap_cmim w=12.85u l=12.85u m=1
-XLIN2N JIN1_N VSS VSS inductor2 w=8.5u s=2.1u d=99.92u nr_r=1
-XCIN2N JIN1_N J_N cap_cmim w=15.29u l=15.29u m=1
-XCMBP J_P BM_P cap_cmim w=5.85u l=5.85u m=1
+XCINP RFIN_P J_P cap_cmim w=36.46u l=36.46u m=1
+XCINN RFIN_N J_N cap_cmim w=36.46u l=36.46u m=1
+XCMBP M_P BM_P cap_cmim w=5.85u l=5.85u m=1
 XLMBP BM_P VBBM VSS inductor2 w=9.5u s=2.1u d=78.87u nr_r=1
-XCMBN J_N BM_N cap_cmim w=5.85u l=5.85u m=1
+XCMBN M_N BM_N cap_cmim w=5.85u l=5.85u m=1
 XLMBN BM_N VBBM VSS inductor2 w=9.5u s=2.1u d=78.87u nr_r=1
 XMAIN BM_P BM_N OM_P OM_N VCC IREF_MAIN VBBM VSS cascode_main
-XSPLIT J_P J_N A_P A_N VSS doherty_pa_split
-XCABP A_P BA_P cap_cmim w=5.76u l=5.76u m=1
-XLABP BA_P VBBA VSS inductor2 w=8.5u s=2.1u d=94.27u nr_r=1
-XRATP BA_P VBBA VSS rppd w=1u l=3.46u m=1 b=0
-XCABN A_N BA_N cap_cmim w=5.76u l=5.76u m=1
-XLABN BA_N VBBA VSS inductor2 w=8.5u s=2.1u d=94.27u nr_r=1
-XRATN BA_N VBBA VSS rppd w=1u l=3.46u m=1 b=0
+XHYBJM J_P J_N M_P M_N VSS doherty_pa_through
+XHYBMA M_P M_N A_P A_N VSS doherty_pa_branch
+XHYBIA ISO_P ISO_N A_P A_N VSS doherty_pa_through
+XHYBJI J_P J_N ISO_P ISO_N VSS doherty_pa_branch
+XRISOP ISO_P VSS VSS rppd w=4u l=0.52u m=1 b=0
+XRISON ISO_N VSS VSS rppd w=4u l=0.52u m=1 b=0
+XCABP A_P BA_P cap_cmim w=5.08u l=5.08u m=1
+XLABP BA_P VBBA VSS inductor2 w=8.5u s=2.1u d=98.49u nr_r=1
+XCABN A_N BA_N cap_cmim w=5.08u l=5.08u m=1
+XLABN BA_N VBBA VSS inductor2 w=8.5u s=2.1u d=98.49u nr_r=1
 XAUX BA_P BA_N C_P C_N VCC IREF_AUX VBBA VSS cascode_aux
 XCVBBM VBBM VSS cap_cmim w=25.77u l=25.77u m=1
 XCVBBA VBBA VSS cap_cmim w=25.77u l=25.77u m=1
@@ -259,15 +256,6 @@ XBIASRB2BOT BIAS_B2M VSS VSS rppd w=0.5u l=19.19u m=1 b=0
 XBIASCB2 BIAS_B2 VSS cap_cmim w=10u l=10u m=1
 XBIASRB2 BIAS_B2 VCB VSS rppd w=4u l=2.81u m=1 b=0
 .ends cascode_aux
-* doherty_pa_split: written by python -m kusrfcells.netlist from kusrfcells.cells; edit the Python, not this file
-.subckt doherty_pa_split A_P A_N B_P B_N VSS
-XCAP A_P VSS cap_cmim w=7.47u l=7.47u m=1
-XLP A_P B_P VSS inductor2 w=14u s=2.1u d=115.5u nr_r=1
-XCBP B_P VSS cap_cmim w=7.47u l=7.47u m=1
-XCAN A_N VSS cap_cmim w=7.47u l=7.47u m=1
-XLN A_N B_N VSS inductor2 w=14u s=2.1u d=115.5u nr_r=1
-XCBN B_N VSS cap_cmim w=7.47u l=7.47u m=1
-.ends doherty_pa_split
 * doherty_pa_t1: written by python -m kusrfcells.netlist from kusrfcells.cells; edit the Python, not this file
 .subckt doherty_pa_t1 A_P A_N B_P B_N VSS
 XCAP A_P VSS cap_cmim w=5.72u l=5.72u m=1
@@ -286,3 +274,21 @@ XCAN A_N VSS cap_cmim w=9.43u l=9.43u m=1
 XLN A_N B_N VSS inductor2 w=16u s=2.1u d=86.83u nr_r=1
 XCBN B_N VSS cap_cmim w=9.43u l=9.43u m=1
 .ends doherty_pa_t2
+* doherty_pa_through: written by python -m kusrfcells.netlist from kusrfcells.cells; edit the Python, not this file
+.subckt doherty_pa_through A_P A_N B_P B_N VSS
+XCAP A_P VSS cap_cmim w=9.43u l=9.43u m=1
+XLP A_P B_P VSS inductor2 w=16u s=2.1u d=86.83u nr_r=1
+XCBP B_P VSS cap_cmim w=9.43u l=9.43u m=1
+XCAN A_N VSS cap_cmim w=9.43u l=9.43u m=1
+XLN A_N B_N VSS inductor2 w=16u s=2.1u d=86.83u nr_r=1
+XCBN B_N VSS cap_cmim w=9.43u l=9.43u m=1
+.ends doherty_pa_through
+* doherty_pa_branch: written by python -m kusrfcells.netlist from kusrfcells.cells; edit the Python, not this file
+.subckt doherty_pa_branch A_P A_N B_P B_N VSS
+XCAP A_P VSS cap_cmim w=7.47u l=7.47u m=1
+XLP A_P B_P VSS inductor2 w=14u s=2.1u d=115.5u nr_r=1
+XCBP B_P VSS cap_cmim w=7.47u l=7.47u m=1
+XCAN A_N VSS cap_cmim w=7.47u l=7.47u m=1
+XLN A_N B_N VSS inductor2 w=14u s=2.1u d=115.5u nr_r=1
+XCBN B_N VSS cap_cmim w=7.47u l=7.47u m=1
+.ends doherty_pa_branch

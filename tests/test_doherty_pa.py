@@ -20,14 +20,16 @@ def test_netlist_carries_every_subcircuit_it_instantiates():
     kit = {"npn13G2", "rppd", "rhigh", "cap_cmim", "inductor2", "sg13_lv_nmos", "sg13_hv_pmos"}
     used = {[word for word in line.split() if "=" not in word][-1] for line in text.splitlines() if line.startswith("X")}
     assert used - kit <= defined
-    assert {"doherty_pa", "cascode_main", "cascode_aux", "doherty_pa_t1", "doherty_pa_t2", "doherty_pa_split"} <= defined
+    assert {"doherty_pa", "cascode_main", "cascode_aux", "doherty_pa_t1", "doherty_pa_t2",
+            "doherty_pa_through", "doherty_pa_branch"} <= defined
 
 
 def test_sections_follow_the_sizing_module():
     pa = catalogue()["doherty_pa"]
     assert pa.sections["t1"].section.impedance == doherty.Z_T1
     assert pa.sections["t2"].section.impedance == doherty.Z_T2
-    assert pa.sections["split"].section.impedance == doherty.Z_SPLIT
+    assert pa.sections["branch"].section.impedance == doherty.Z_SPLIT
+    assert pa.sections["through"].section.impedance == pytest.approx(doherty.Z_SPLIT / math.sqrt(2))
     # T1 takes the main's output capacitance at its input and the auxiliary's at the combining node
     assert pa.sections["t1"].section.absorbed_in == doherty_pa.MAIN_OUTPUT_C
     assert pa.sections["t1"].section.absorbed_out == doherty_pa.AUX_OUTPUT_C
@@ -51,3 +53,39 @@ def test_shunt_coil_needs_a_negative_susceptance(susceptance):
 def test_block_needs_its_cascodes():
     with pytest.raises(ValueError, match="main and auxiliary"):
         doherty_pa.DohertyPA()
+
+
+def test_one_section_split_terminates_the_auxiliary_at_its_base():
+    cells = catalogue()
+    pa = doherty_pa.DohertyPA(main=cells["cascode_main"], aux=cells["cascode_aux"], split="section")
+    devices = {device.name: device for device in pa.schematic().devices}
+    assert devices["SPLIT"].model == "doherty_pa_split"
+    assert devices["RATP"].nodes[:2] == ("BA_P", "VBBA")
+    # the junction sits at half the branch resistance, reached by the two-section match
+    assert len(pa.input) == 2 and "LIN1P" in devices
+
+
+def test_branch_line_hybrid_has_its_isolated_port_in_its_impedance():
+    pa = catalogue()["doherty_pa"]
+    devices = {device.name: device for device in pa.schematic().devices}
+    assert [devices[name].nodes[:4] for name in ("HYBJM", "HYBMA", "HYBIA", "HYBJI")] == [
+        ("J_P", "J_N", "M_P", "M_N"), ("M_P", "M_N", "A_P", "A_N"),
+        ("ISO_P", "ISO_N", "A_P", "A_N"), ("J_P", "J_N", "ISO_P", "ISO_N")]
+    assert devices["RISOP"].nodes[:2] == ("ISO_P", "VSS")
+    assert devices["CMBP"].nodes[0] == "M_P" and "RATP" not in devices
+
+
+def test_unknown_split_fails():
+    cells = catalogue()
+    with pytest.raises(ValueError, match="split must be"):
+        doherty_pa.DohertyPA(main=cells["cascode_main"], aux=cells["cascode_aux"], split="nokit")
+
+
+@pytest.mark.parametrize("resistance, width, fits", [(50.0, 4.0, True), (200.0, 1.0, True), (180.0, 1.0, False)])
+def test_rppd_length_against_its_heads(resistance, width, fits):
+    # 260 ohm a square and 65 ohm um of heads: 50 ohm at 4 um is 0.52 um, 200 ohm at 1 um is 0.52 um
+    if fits:
+        assert doherty_pa.rppd_length(resistance, width) == pytest.approx(0.52, abs=0.01)
+    else:
+        with pytest.raises(ValueError, match="under 0.5 um"):
+            doherty_pa.rppd_length(resistance, width)

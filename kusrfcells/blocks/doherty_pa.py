@@ -20,14 +20,17 @@ AUX_OUTPUT_C = 27e-15
 
 # the auxiliary's base resistor holds the split's far end near its design load at every drive
 AUX_TERMINATION = 900.0
-# rppd, about 260 ohm a square plus its heads
+# rppd at tt: 260 ohm a square and about 65 ohm um of heads (an op run of three sizes: 959, 294 and 49.9 ohm
+# for 1 x 3.46, 2 x 2 and 4 x 0.5 um)
 RPPD_WIDTH = 1.0
 RPPD_SHEET = 260.0
+RPPD_HEADS = 65.0
 
 FEED_INDUCTANCE = 600e-12
 # the PCell's diameter step leaves about this much
 COIL_TOLERANCE = 0.01
 OUTPUT_BLOCK = 2e-12
+INPUT_BLOCK = 2e-12
 VBB_BYPASS = 1e-12
 VCC_BYPASS = 2e-12
 BYPASS_COUNT = 4
@@ -97,7 +100,10 @@ def square_mim(name, top, bottom, capacitance):
 
 
 def rppd_length(resistance, width=RPPD_WIDTH):
-    return round(resistance / RPPD_SHEET * width, 2)
+    length = (resistance - RPPD_HEADS / width) * width / RPPD_SHEET
+    if length < 0.5:
+        raise ValueError(f"{resistance:g} ohm needs an rppd of {length:.2f} um at w={width:g} um, under 0.5 um")
+    return round(length, 2)
 
 
 @dataclass
@@ -106,6 +112,9 @@ class DohertyPA:
     main: object = None
     aux: object = None
     aux_termination: float = AUX_TERMINATION
+    # "section": one quarter-wave section to the auxiliary, whose base resistor terminates it;
+    # "branchline": a lumped branch-line hybrid with its isolated port in 50 ohm
+    split: str = "branchline"
     sections: dict = field(init=False)
 
     ports = PORTS
@@ -116,18 +125,29 @@ class DohertyPA:
         # T1 takes the main's output capacitance at its input and the auxiliary's at the combining node
         t1 = doherty.quarter_wave("t1", doherty.Z_T1, absorbed_in=MAIN_OUTPUT_C, absorbed_out=AUX_OUTPUT_C)
         t2 = doherty.quarter_wave("t2", doherty.Z_T2)
-        split = doherty.quarter_wave("split", doherty.Z_SPLIT)
         self.sections = {
-            "split": QuarterWave(name=self.name + "_split", section=split, width=14.0),
             "t1": QuarterWave(name=self.name + "_t1", section=t1, width=14.0),
             "t2": QuarterWave(name=self.name + "_t2", section=t2, width=16.0),
         }
         omega = 2 * math.pi * doherty.F0
-        self.input = doherty.input_match()
+        aux_g, aux_b = AUX_INPUT
+        if self.split == "section":
+            split = doherty.quarter_wave("split", doherty.Z_SPLIT)
+            self.sections["split"] = QuarterWave(name=self.name + "_split", section=split, width=14.0)
+            self.input = doherty.input_match()
+            aux_g += 1 / self.aux_termination
+        elif self.split == "branchline":
+            through = doherty.quarter_wave("through", doherty.Z_SPLIT / math.sqrt(2))
+            branch = doherty.quarter_wave("branch", doherty.Z_SPLIT)
+            self.sections["through"] = QuarterWave(name=self.name + "_through", section=through, width=16.0)
+            self.sections["branch"] = QuarterWave(name=self.name + "_branch", section=branch, width=14.0)
+            # the hybrid is a 50 ohm network, so the input needs only its DC block
+            self.input = []
+        else:
+            raise ValueError(f"{self.name}: split must be 'section' or 'branchline', got {self.split!r}")
         self.input_coils = [shunt_coil(-1 / (omega * section.shunt_l))[0] for section in self.input]
         self.main_match, self.main_coil = matched_branch("main", *MAIN_INPUT)
-        aux_g, aux_b = AUX_INPUT
-        self.aux_match, self.aux_coil = matched_branch("aux", aux_g + 1 / self.aux_termination, aux_b)
+        self.aux_match, self.aux_coil = matched_branch("aux", aux_g, aux_b)
         self.feed_coil = spiral.size(FEED_INDUCTANCE)
         self.feed_admittance = complex(self.feed_coil.y_parameters(doherty.F0)[0][0])
 
@@ -146,20 +166,35 @@ class DohertyPA:
                 devices.append(coil_device(f"LIN{index}{side}", node, "VSS", self.input_coils[index - 1]))
                 devices.append(square_mim(f"CIN{index}{side}", node, after, section.series_c))
                 node = after
+            if not self.input:
+                devices.append(square_mim(f"CIN{side}", node, "J_" + side, INPUT_BLOCK))
 
-        # main branch: series MIM from the junction, shunt coil to the filtered base bias
+        # main branch: series MIM from the junction (or the hybrid's through port), shunt coil to the base bias
+        main_in = "J_" if self.split == "section" else "M_"
         for side in SIDES:
-            devices.append(square_mim(f"CMB{side}", "J_" + side, "BM_" + side, self.main_match.series_c))
+            devices.append(square_mim(f"CMB{side}", main_in + side, "BM_" + side, self.main_match.series_c))
             devices.append(coil_device(f"LMB{side}", "BM_" + side, "VBBM", self.main_coil))
         devices.append(Device("MAIN", self.main.name, ("BM_P", "BM_N", "OM_P", "OM_N", "VCC", "IREF_MAIN", "VBBM", "VSS")))
 
-        # split section, then the auxiliary's branch with its terminating resistor
-        split = self.sections["split"]
-        devices.append(Device("SPLIT", split.name, ("J_P", "J_N", "A_P", "A_N", "VSS")))
+        # split, then the auxiliary's branch
+        if self.split == "section":
+            split = self.sections["split"]
+            devices.append(Device("SPLIT", split.name, ("J_P", "J_N", "A_P", "A_N", "VSS")))
+        else:
+            # the main takes the through port at -90 degrees, the auxiliary the coupled one at -180
+            through, branch = self.sections["through"].name, self.sections["branch"].name
+            devices.append(Device("HYBJM", through, ("J_P", "J_N", "M_P", "M_N", "VSS")))
+            devices.append(Device("HYBMA", branch, ("M_P", "M_N", "A_P", "A_N", "VSS")))
+            devices.append(Device("HYBIA", through, ("ISO_P", "ISO_N", "A_P", "A_N", "VSS")))
+            devices.append(Device("HYBJI", branch, ("J_P", "J_N", "ISO_P", "ISO_N", "VSS")))
+            for side in SIDES:
+                devices.append(rppd(f"RISO{side}", "ISO_" + side, "VSS", "VSS", 4.0, rppd_length(doherty.Z_SPLIT, 4.0)))
         for side in SIDES:
             devices.append(square_mim(f"CAB{side}", "A_" + side, "BA_" + side, self.aux_match.series_c))
             devices.append(coil_device(f"LAB{side}", "BA_" + side, "VBBA", self.aux_coil))
-            devices.append(rppd(f"RAT{side}", "BA_" + side, "VBBA", "VSS", RPPD_WIDTH, rppd_length(self.aux_termination)))
+            if self.split == "section":
+                devices.append(rppd(f"RAT{side}", "BA_" + side, "VBBA", "VSS", RPPD_WIDTH,
+                                    rppd_length(self.aux_termination)))
         devices.append(Device("AUX", self.aux.name, ("BA_P", "BA_N", "C_P", "C_N", "VCC", "IREF_AUX", "VBBA", "VSS")))
         devices.append(square_mim("CVBBM", "VBBM", "VSS", VBB_BYPASS))
         devices.append(square_mim("CVBBA", "VBBA", "VSS", VBB_BYPASS))
