@@ -193,12 +193,13 @@ def test_k_of_a_four_port_refused():
 
 def test_figures_of_the_ngspice_pads():
     values = sparams.figures(sparams.read_sweep(CASES / "pads_sp.txt"))
-    assert list(values) == ["gain_db", "s11_db", "k_min", "delta_max", "k_cm_min"]
+    assert list(values) == ["gain_db", "s11_db", "k_min", "delta_max", "k_cm_min", "delta_cm_max"]
     assert values["gain_db"] == pytest.approx(20 * numpy.log10(0.5), abs=1e-6)
     assert values["s11_db"] < -100
     assert values["k_min"] == pytest.approx(2.125, rel=1e-7)
     assert values["delta_max"] == pytest.approx(0.25, rel=1e-7)
     assert values["k_cm_min"] == pytest.approx(2.125, rel=1e-7)
+    assert values["delta_cm_max"] == pytest.approx(0.25, rel=1e-7)
 
 
 @pytest.mark.parametrize("first, second", [(0.5, 0.3), (0.3, 0.5)])
@@ -245,6 +246,7 @@ def test_least_k_and_greatest_delta_either_order(first, second):
     assert values["k_min"] == pytest.approx(loop_k(0.8))
     assert values["delta_max"] == pytest.approx(0.8)
     assert values["k_cm_min"] == pytest.approx(loop_k(0.8))
+    assert values["delta_cm_max"] == pytest.approx(0.8)
 
 
 @pytest.mark.parametrize("first, second", [(0.25, 0.4), (0.4, 0.25)])
@@ -256,8 +258,35 @@ def test_common_mode_k_is_its_own(first, second):
     common[at(frequencies, 75 * GHZ), 0, 1] = second
     values = sparams.figures(from_modes(frequencies, differential, common))
     assert values["k_cm_min"] == pytest.approx(loop_k(0.8))
+    assert values["delta_cm_max"] == pytest.approx(0.8)
     assert values["k_min"] == pytest.approx(loop_k(0.02))
     assert values["delta_max"] == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.9), (0.9, 0.5)])
+def test_common_mode_delta_is_its_own(first, second):
+    frequencies = grid()
+    differential = two_port(frequencies, s11=0, s22=0)
+    common = two_port(frequencies, s11=0, s22=0)
+    common[at(frequencies, 12 * GHZ), 0, 0] = first
+    common[at(frequencies, 70 * GHZ), 0, 0] = second
+    common[:, 1, 1] = 1.1
+    values = sparams.figures(from_modes(frequencies, differential, common))
+    assert values["delta_cm_max"] == pytest.approx(max(first, second) * 1.1 - 0.02)
+    assert values["delta_max"] == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("outside, inside", [(0.99, 1.01), (80.01, 79.99)])
+def test_common_mode_delta_range_edges(outside, inside):
+    frequencies = grid(outside * GHZ, inside * GHZ)
+    differential = two_port(frequencies, s11=0, s22=0)
+    common = two_port(frequencies, s11=0, s22=0)
+    common[at(frequencies, outside * GHZ), 0, 1] = 0.6
+    values = sparams.figures(from_modes(frequencies, differential, common))
+    assert values["delta_cm_max"] == pytest.approx(0.02)
+    common[at(frequencies, inside * GHZ), 0, 1] = 0.505
+    values = sparams.figures(from_modes(frequencies, differential, common))
+    assert values["delta_cm_max"] == pytest.approx(1.01)
 
 
 @pytest.mark.parametrize("outside, inside", [(0.99, 1.01), (80.01, 79.99)])
@@ -402,9 +431,10 @@ def test_command_prints_the_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["gain_db", "s11_db", "k_min", "delta_max", "k_cm_min",
-                                                         "k_wide_fail_points", "k_wide_min", "wide_top_ghz"]
+                                                         "delta_cm_max", "k_wide_fail_points", "k_wide_min",
+                                                         "wide_top_ghz"]
     assert float(lines[2].split(" = ")[1]) == pytest.approx(2.125)
-    assert lines[5:] == ["k_wide_fail_points = 0", "k_wide_min = 2.125", "wide_top_ghz = 200"]
+    assert lines[6:] == ["k_wide_fail_points = 0", "k_wide_min = 2.125", "wide_top_ghz = 200"]
 
 
 def test_command_with_file():

@@ -296,4 +296,5 @@ def figures(network):
         "k_min": float(numpy.min(rollett_k(differential)[span])),
         "delta_max": float(numpy.max(delta(differential)[span])),
         "k_cm_min": float(numpy.min(rollett_k(common)[span])),
+        "delta_cm_max": float(numpy.max(delta(common)[span])),
     }
