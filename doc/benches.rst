@@ -51,8 +51,8 @@ ports, so the inputs and the outputs are put side by side first).
      - greatest abs S11dd from 26.5 to 29.5 GHz
    * - ``k_min``, ``delta_max``
      - least Rollett K and greatest abs delta of the differential two-port, 1 to 80 GHz
-   * - ``k_cm_min``
-     - least Rollett K of the common-mode two-port, 1 to 80 GHz
+   * - ``k_cm_min``, ``delta_cm_max``
+     - least Rollett K and greatest abs delta of the common-mode two-port, 1 to 80 GHz
    * - ``k_wide_fail_points``
      - number of points above 80 GHz, up to the top of the sweep, where the differential or the common-mode two-port has K <= 1 or abs delta >= 1 while U >= 1 or is not passive
    * - ``k_wide_min``
@@ -132,6 +132,33 @@ well. The measurement fails if the sweep has no point above 80 GHz, and
 ``wide_top_ghz`` shows how far it reached. At tt
 the schematic and the extracted cell have no failing point up to 200 GHz,
 with ``k_wide_min`` of 5.40 and 3.34.
+
+Doherty S-parameter benches
+---------------------------
+
+``benches/doherty_sp.sp`` takes ``doherty_pa`` at its quiescent point with
+the surroundings that the PA has on the chip: VCC from ``vdd``, ``VDD_BIAS``
+from ``vdd_bias``, an ideal 100 uA reference from ``VDD_BIAS`` into ``IREF``
+and four 50 ohm ports straight on the pins (port 1 ``RFIN_P``, 2
+``RFOUT_P``, 3 ``RFIN_N``, 4 ``RFOUT_N``). The block carries its own match,
+DC blocks, VCC feed and base feeds, so the deck adds no block, choke, tank or
+match. The sweep is that of the cascode decks, and ``measure sp`` prints the
+figures of the table above. The deck also prints ``icc_ma``, ``ibias_ma``
+and ``port_dc_ua``, the summed DC current of the four ports, which must be
+zero for a block with DC blocks at its pins.
+
+``benches/doherty_aux_on_sp.sp`` runs the same sweep with the auxiliary at
+its mean current under drive. An ideal bench source ``IAUX`` from ground
+into the inner net ``xdut.iref_aux`` raises the auxiliary's reference. The
+deck sizes it at each corner and sample. A DC sweep of ``IAUX`` from 0 to
+20 mA in 50 uA steps is taken, and the value at which the rise of the VCC
+current over the quiescent point reaches ``ie_aux_on`` times ``aux_emitters``
+(2 mA and 20 by default) is used for the sp sweep. The rise is taken as the
+auxiliary's collector current. This holds while the main's bias does not
+move with ``iref_aux``, and the block's base feeds must keep the two arrays'
+bases apart at DC. A run whose sweep never reaches the target fails on its
+``meas``. The deck prints ``iaux_a`` (the added current), ``ie_aux_ma`` (the
+current an emitter that it gives), ``icc_ma`` and ``vref_aux_v``.
 
 Power bench
 -----------
