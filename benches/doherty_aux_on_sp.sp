@@ -38,6 +38,10 @@ dc IAUX 0 20m 50u
 let ie = (-i(VCC) - $icc_quiescent) / $emitters
 meas dc iaux_a when ie=$&ie_aux_on
 set iaux_a = $&iaux_a
+if $?iaux_a = 0
+  echo "error: the DC sweep of IAUX does not reach the auxiliary's target current"
+  quit 1
+end
 alter IAUX dc = $iaux_a
 
 op

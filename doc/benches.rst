@@ -156,8 +156,11 @@ current over the quiescent point reaches ``ie_aux_on`` times ``aux_emitters``
 (2 mA and 20 by default) is used for the sp sweep. The rise is taken as the
 auxiliary's collector current. This holds while the main's bias does not
 move with ``iref_aux``, and the block's base feeds must keep the two arrays'
-bases apart at DC. A run whose sweep never reaches the target fails on its
-``meas``. The deck prints ``iaux_a`` (the added current), ``ie_aux_ma`` (the
+bases apart at DC. A run whose sweep never reaches the target stops with an
+error before the sp sweep, and so does one whose block has no
+``iref_aux`` net, because ``IAUX`` then moves no VCC current.
+``tests/test_doherty_benches.py`` runs the deck on kit-free stand-ins of the
+block. The deck prints ``iaux_a`` (the added current), ``ie_aux_ma`` (the
 current an emitter that it gives), ``icc_ma`` and ``vref_aux_v``.
 
 Power bench
