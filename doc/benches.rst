@@ -159,9 +159,75 @@ move with ``iref_aux``, and the block's base feeds must keep the two arrays'
 bases apart at DC. A run whose sweep never reaches the target stops with an
 error before the sp sweep, and so does one whose block has no
 ``iref_aux`` net, because ``IAUX`` then moves no VCC current.
+The deck prints ``iaux_a`` (the added current), ``ie_aux_ma`` (the current
+an emitter that it gives), ``icc_ma`` and ``vref_aux_v``.
 ``tests/test_doherty_benches.py`` runs the deck on kit-free stand-ins of the
-block. The deck prints ``iaux_a`` (the added current), ``ie_aux_ma`` (the
-current an emitter that it gives), ``icc_ma`` and ``vref_aux_v``.
+block.
+
+The schematic of commit 9b271f3 was run with ``signoff sim
+doc/runs/doherty_sp.toml BENCH --corner NAME --schematic --samples 0``, a
+configuration that holds the two decks and the rows proposed for them. In the
+table, "aux on" is the second deck at 2 mA an emitter. The worst abs S11dd
+lies at 26.5 GHz at ff_cold, which misses the -10 dB row. The greatest abs
+delta of both modes lies at 80 GHz, where the block's ports reflect almost
+all of the power (abs S11dd 0.987 and abs S22dd 0.995 at ff_cold) and abs
+S21dd is 0.002, so the 0.98 there comes from the passive out-of-band match
+and not from gain.
+
+.. list-table:: Doherty sp benches, schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``gain_db``
+     - 19.09
+     - 13.75
+     - 22.52
+   * - ``s11_db``
+     - -15.20
+     - -14.15
+     - -8.15
+   * - ``k_min`` / ``k_cm_min``
+     - 16.45 / 4.56
+     - 19.98 / 6.58
+     - 13.56 / 3.07
+   * - ``delta_max`` / ``delta_cm_max``
+     - 0.979 / 0.978
+     - 0.977 / 0.975
+     - 0.982 / 0.980
+   * - ``k_wide_fail_points``, both decks
+     - 0
+     - 0
+     - 0
+   * - ``icc_ma``
+     - 16.60
+     - 15.39
+     - 17.79
+   * - aux on: ``iaux_a``
+     - 2.824 mA
+     - 2.187 mA
+     - 3.726 mA
+   * - aux on: ``k_min`` / ``k_cm_min``
+     - 14.37 / 4.01
+     - 14.06 / 5.23
+     - 14.34 / 2.94
+   * - aux on: ``gain_db`` / ``s11_db``
+     - 18.41 / -12.75
+     - 12.86 / -7.21
+     - 21.76 / -12.02
+
+The sizing was compared once with the device currents on the same
+schematic (``@q`` collector currents of the auxiliary's 20 common-emitter
+devices, outside signoff). At the three corners the mean was 1.492 to
+1.494 mA for a target of 1.5 mA and 1.992 to 1.997 mA for 2 mA, and the
+main's devices moved by less than 0.01 uA. At ss_hot the auxiliary's network
+cannot hold more than about 2.88 mA an emitter at DC (at about 7 mA of
+``IAUX``), so a target of 3 mA fails there. Over 30 mismatch samples at tt
+(``--samples 30``) the least ``k_cm_min`` is 4.39 at the quiescent point and
+3.85 with the auxiliary on at 1.5 and 2 mA, and the worst ``s11_db`` is
+-13.60 dB.
 
 Power bench
 -----------
