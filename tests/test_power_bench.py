@@ -8,8 +8,9 @@ import pytest
 
 from conftest import CASES, ROOT
 from kusrfcells.rf import tuning
-from kusrfcells.rf.power_bench import (Bench, BenchError, Hbt, check_schedule, per_emitter, read_hbts, read_waves,
-                                       report, tuning_deck)
+from kusrfcells.rf.power_bench import (Bench, BenchError, Hbt, Netlist, OwnMatch, check_plan_keys, check_schedule,
+                                       header_subcircuits, kit_subcircuits, per_emitter, read_hbts, read_waves, report,
+                                       tuning_deck)
 
 
 def test_reads_hbts_of_one_cell():
@@ -119,6 +120,7 @@ def stand_in(hbts):
     bench.plan = {"window_periods": 10, "thermal_window_periods": 10, "thermal_feedback": 0.0, "load": ["load_p", "load_n"], "supplies": {"VCC": "vcc"},
                   "current_supplies": {}, "r_load": 100, "bias_nodes": []}
     bench.instance = "xdut"
+    bench.bias_nets = []
     bench.bias_presets = {}
     bench.f0 = F0
     bench.period = PERIOD
@@ -264,15 +266,21 @@ def test_unknown_solver_fails(tmp_path):
 
 def test_bias_nodes_map_ports_and_inner_nets():
     bench = stand_in([Hbt("xq1", "mid", "in", "em", 1, "xdut")])
-    bench.plan["bias_nodes"] = ["BIAS_B2", "in", "bias_vf"]
-    assert bench.bias_nodes() == ["xdut.bias_b2", "in_p", "xdut.bias_vf"]
-    assert bench.vectors()[-3:] == ["v(xdut.bias_b2)", "v(in_p)", "v(xdut.bias_vf)"]
+    bench.bias_nets = ["bias_b2", "in", "bias_vf", "xmain.vcb"]
+    assert bench.bias_nodes() == ["xdut.bias_b2", "in_p", "xdut.bias_vf", "xdut.xmain.vcb"]
+    assert bench.vectors()[-4:] == ["v(xdut.bias_b2)", "v(in_p)", "v(xdut.bias_vf)", "v(xdut.xmain.vcb)"]
+    # two instances' nets that meet at one port are preset once
+    bench.bias_nets = ["in", "in", "vcb"]
+    assert bench.bias_nodes() == ["in_p", "vcb"]
+    bench.bias_nets = ["vss"]
+    with pytest.raises(BenchError, match="ground"):
+        bench.bias_nodes()
 
 
 def test_bias_presets_go_into_the_next_deck(tmp_path):
     plan = json.loads((ROOT / "benches" / "plans" / "cascode_main.json").read_text())
     bench = stand_in([Hbt("xq1", "mid", "in", "em", 1, "xdut")])
-    bench.plan.update({key: plan[key] for key in ("cell", "points_per_period", "cblock")})
+    bench.plan.update({key: plan[key] for key in ("cell", "points_per_period", "cblock", "tuning")})
     bench.header = bench.netlist = tmp_path / "n.spice"
     bench.circuit = tmp_path / "c.cir"
     bench.tuned = tuning.Tuning(28e9, 1e-9, 1e-10, 1e-13, 10.0, 5 - 30j)
@@ -287,8 +295,8 @@ def test_bias_presets_go_into_the_next_deck(tmp_path):
 def parametric_bench(tmp_path):
     plan = json.loads((ROOT / "benches" / "plans" / "cascode_main.json").read_text())
     bench = stand_in([Hbt("xq1", "mid", "in", "em", 1, "xdut")])
-    bench.plan.update({key: plan[key] for key in ("cell", "points_per_period", "cblock")})
-    bench.plan["bias_nodes"] = ["vcb", "in"]
+    bench.plan.update({key: plan[key] for key in ("cell", "points_per_period", "cblock", "tuning")})
+    bench.bias_nets = ["vcb", "in"]
     bench.header = bench.netlist = tmp_path / "n.spice"
     bench.circuit = tmp_path / "c.cir"
     bench.tuned = tuning.Tuning(28e9, 1e-9, 1e-10, 1e-13, 10.0, 5 - 30j)
@@ -615,3 +623,184 @@ def test_emphasis_gain_from_the_group_delay(delay_periods, periods, expected):
     bench.plan["emphasis_periods"] = periods
     bench.delay = delay_periods * PERIOD
     assert bench.emphasis_gain == pytest.approx(expected, rel=1e-12)
+
+
+# the hierarchical reader
+
+def test_reads_hbts_down_the_hierarchy():
+    ports, hbts = read_hbts(CASES / "power_hierarchy.spice", "stage")
+    assert ports == ["in_p", "in_n", "out", "vcc", "vss"]
+    found = {hbt.key: (hbt.collector, hbt.base, hbt.emitter, hbt.nx) for hbt in hbts}
+    assert found == {
+        "xdut.xmain.xq3": ("out", "vcc", "xmain.tap", 2),
+        "xdut.xmain.xcore.xq1": ("xmain.xcore.mid", "in_p", "xmain.xcore.em", 1),
+        "xdut.xmain.xcore.xq2": ("xmain.tap", "vcc", "xmain.xcore.mid", 4),
+        "xdut.xaux.xq3": ("out", "vcc", "xaux.tap", 2),
+        "xdut.xaux.xcore.xq1": ("xaux.xcore.mid", "in_n", "xaux.xcore.em", 1),
+        "xdut.xaux.xcore.xq2": ("xaux.tap", "vcc", "xaux.xcore.mid", 4),
+    }
+
+
+@pytest.mark.parametrize("net,expected", [
+    ("xmain.tap", "xmain.tap"),
+    ("XAUX.XCORE.EM", "xaux.xcore.em"),
+    ("xmain.xcore.b", "in_p"),
+    ("xaux.xcore.c", "xaux.tap"),
+    ("xaux.xcore.vcc", "vcc"),
+    ("xmain.drive", "in_p"),
+    ("out", "out"),
+])
+def test_a_net_below_an_instance_takes_the_name_of_what_its_port_connects(net, expected):
+    assert Netlist(CASES / "power_hierarchy.spice").net("stage", net) == expected
+
+
+@pytest.mark.parametrize("net,message", [
+    ("xnone.tap", "no instance xnone in stage"),
+    ("xmain.nothere", "no net nothere in half"),
+    ("xmain.xq3.t", "xq3 in half is a kit device"),
+    ("nothere", "no net nothere in stage"),
+])
+def test_a_net_that_is_not_there_fails(net, message):
+    with pytest.raises(BenchError, match=message):
+        Netlist(CASES / "power_hierarchy.spice").net("stage", net)
+
+
+@pytest.mark.parametrize("case,cell,message", [
+    ("power_hierarchy_missing.spice", "stage", "xcore in half instances nokit_pair, which neither"),
+    ("power_hierarchy_ports.spice", "wide", "xmain in wide connects 5 nets to half, which has 4 ports"),
+    ("power_hierarchy_ports.spice", "narrow", "xaux in narrow connects 3 nets to half, which has 4 ports"),
+    ("power_hierarchy_loop.spice", "stage", "nest deeper than 16 levels"),
+    ("power_hierarchy_loop.spice", "tall", "npn13g2v, which the bench does not handle"),
+    ("power_hierarchy.spice", "nokit_cell", "no subcircuit nokit_cell"),
+])
+def test_a_broken_hierarchy_fails(case, cell, message):
+    with pytest.raises(BenchError, match=message):
+        read_hbts(CASES / case, cell)
+
+
+def test_a_subcircuit_of_the_headers_include_is_a_leaf(tmp_path):
+    library = tmp_path / "coil.lib"
+    library.write_text(".subckt nokit_coil A B\nL1 A B 1n\n.ends nokit_coil\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include {library}\n.param vdd=2.5\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cell A B VSS\nXL1 A B nokit_coil\nXQ1 B A VSS VSS npn13G2 Nx=1\n.ends cell\n")
+    assert header_subcircuits(header) == {"nokit_coil"}
+    with pytest.raises(BenchError, match="nokit_coil, which neither"):
+        read_hbts(netlist, "cell")
+    _, hbts = read_hbts(netlist, "cell", leaves=kit_subcircuits() | header_subcircuits(header))
+    assert [hbt.key for hbt in hbts] == ["xdut.xq1"]
+    header.write_text(f"* tt\n.include {tmp_path / 'absent.lib'}\n")
+    with pytest.raises(BenchError, match="missing include"):
+        header_subcircuits(header)
+
+
+def test_hierarchical_vectors_resolve_in_ngspice(tmp_path):
+    import os
+
+    from kusrfcells.rf.power_bench import ngspice_run
+
+    ports, hbts = read_hbts(CASES / "power_hierarchy.spice", "stage")
+    bench = stand_in(hbts)
+    bench.ports = dict(zip(ports, ["in_p", "in_n", "out", "vcc", "0"]))
+    names = []
+    for hbt in hbts:
+        names += [bench.probe(hbt), bench.probe(hbt, "ic"), f"v({bench.thermal_node(hbt)})"]
+        names += [f"v({bench.node(hbt, net)})" for net in (hbt.collector, hbt.emitter) if bench.node(hbt, net) != "0"]
+    names = list(dict.fromkeys(names))
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    deck = [f"hierarchy of {len(hbts)} devices", TT_HEADER.format(models=models),
+            f".include {CASES / 'power_hierarchy.spice'}", "XDUT in_p in_n out vcc 0 stage",
+            "VCC vcc 0 2.5", "VP in_p 0 0.85", "VN in_n 0 0.85",
+            ".control", "set num_threads=1", "op"] + [f"print {name}" for name in names] + ["rusage all", ".endc", ".end"]
+    log, _ = ngspice_run(tmp_path, "\n".join(deck) + "\n")
+    number = r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)"
+    values = {}
+    for name in names:
+        found = re.search(rf"^{re.escape(name)} = {number}$", log, re.M | re.I)
+        assert found, f"ngspice printed no {name}"
+        values[name] = float(found.group(1))
+    # inside each pair, xq1's collector current is all that leaves xq2's emitter
+    for half in ("xmain", "xaux"):
+        collector = values[f"@q.xdut.{half}.xcore.xq1.qnpn13g2[ic]"]
+        emitter = values[f"@q.xdut.{half}.xcore.xq2.qnpn13g2[ie]"]
+        assert collector > 1e-5 and emitter == pytest.approx(-collector, rel=1e-4)
+
+
+# a block matched by its own networks
+
+@pytest.mark.parametrize("name", ["cascode_main", "doherty_pa"])
+def test_the_plans_pass_the_key_check(name):
+    check_plan_keys(json.loads((ROOT / "benches" / "plans" / f"{name}.json").read_text()), name)
+
+
+@pytest.mark.parametrize("name,change,message", [
+    ("cascode_main", {"tuning": None}, "no 'tuning'"),
+    ("cascode_main", {"tuning": "nokit"}, "tuning must be one of bench, none"),
+    ("cascode_main", {"tuning": "Bench"}, "tuning must be one of"),
+    ("cascode_main", {"tuning": ["bench"]}, "tuning must be one of"),
+    ("cascode_main", {"cblock": None}, "no 'cblock'"),
+    ("doherty_pa", {"cblock": 3e-13}, "'cblock' belongs to bench tuning"),
+    ("doherty_pa", {"tuning": None}, "no 'tuning'"),
+    ("doherty_pa", {"sp_deck": None}, "no 'sp_deck'"),
+])
+def test_a_missing_or_garbled_tuning_fails(name, change, message):
+    plan = json.loads((ROOT / "benches" / "plans" / f"{name}.json").read_text())
+    for key, value in change.items():
+        if value is None:
+            del plan[key]
+        else:
+            plan[key] = value
+    with pytest.raises(BenchError, match=message):
+        check_plan_keys(plan, name)
+
+
+def own_match_bench(tmp_path):
+    plan = json.loads((ROOT / "benches" / "plans" / "doherty_pa.json").read_text())
+    bench = stand_in([Hbt("xq1", "mid", "in", "em", 1, "xdut.xmain")])
+    bench.plan.update({key: plan[key] for key in ("cell", "points_per_period", "tuning", "emphasis_periods")})
+    bench.header = bench.netlist = CASES / "power_no_cells.spice"
+    bench.circuit = tmp_path / "c.cir"
+    bench.solver = "klu"
+    bench.folder = tmp_path
+    bench.cpu = bench.analysis = 0.0
+    bench.iterations = bench.runs = 0
+    bench.log = []
+    return bench
+
+
+def test_a_block_without_bench_tuning_gets_no_tank_or_match(tmp_path):
+    bench = own_match_bench(tmp_path)
+    bench.tuned = OwnMatch(28e9, 12.0, 3 * PERIOD)
+    text = bench.deck(0.5, 10, None)
+    assert ".param f0=2.8e+10 amp=0.5" in text.splitlines()
+    for name in ("ltank", "lmatch", "cmatch", "cblock"):
+        assert name not in text
+    assert text.index(f".include {bench.circuit}") < text.index(".control")
+
+
+def test_the_delay_of_a_block_without_bench_tuning_is_its_s21_phase_slope(tmp_path):
+    # matched 100 ps lines with 0.2 pF at the far end: S21dd = exp(-j w td) / (1 + j w C Z0 / 2)
+    bench = own_match_bench(tmp_path)
+    bench.sp_deck = CASES / "power_delay_sp.sp"
+    tuned = bench.tune()
+    tau = 0.2e-12 * 50 / 2
+    low, high = (2 * math.pi * (F0 + step) for step in (-50e6, 50e6))
+    expected = 100e-12 + (math.atan(high * tau) - math.atan(low * tau)) / (high - low)
+    assert bench.delay == pytest.approx(expected, rel=1e-6)
+    assert tuned.delay == bench.delay
+    assert tuned.gain_db == pytest.approx(-10 * math.log10(1 + (2 * math.pi * F0 * tau) ** 2), abs=1e-6)
+    assert bench.emphasis_gain == pytest.approx(1 / -math.expm1(-4 * PERIOD / expected), rel=1e-6)
+    out = io.StringIO()
+    hbts, levels = levels_with({"xdut.xq1": (3e-3, 1.2e-3), "xdut.xq2": (5e-3, 0.8e-3)})
+    report(levels, hbts, 1.0, 6, tuned, 4.0, out=out)
+    assert out.getvalue().splitlines()[0] == ("no bench tuning, the block's own match: at 28 GHz S21dd -2.49 dB and a "
+                                              "group delay of 2.879 periods")
+
+
+@pytest.mark.parametrize("below,above", [((28.05e9, 1), (27.95e9, 1j)), ((0.0, 1), (28e9, 1j))])
+def test_a_phase_slope_needs_rising_frequencies(below, above):
+    from kusrfcells.rf.power_bench import transmission_delay
+
+    with pytest.raises(BenchError, match="must rise"):
+        transmission_delay(below, above)

@@ -72,30 +72,204 @@ def _hbt(words, source, path):
                path=path)
 
 
-def read_hbts(netlist, cell, path="xdut"):
-    """npn13G2 instances of a cell's subcircuit, with their terminal nets and Nx."""
-    inside = False
-    ports = None
-    found = []
-    for raw in Path(netlist).read_text().splitlines():
+def _statements(path):
+    """The netlist's lines as word lists, comments dropped and continuation lines joined."""
+    statements = []
+    for raw in Path(path).read_text().splitlines():
         words = raw.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            inside = True
-            ports = [word for word in words[2:] if "=" not in word]
-            continue
-        if inside and words[0].lower().startswith(".ends"):
-            break
-        if inside and words[0][0] in "xX":
-            hbt = _hbt(words, netlist, path)
-            if hbt:
-                found.append(hbt)
-    if ports is None:
-        raise BenchError(f"{netlist}: no subcircuit {cell}")
-    if not found:
-        raise BenchError(f"{netlist}: no npn13G2 in {cell}")
-    return [port.lower() for port in ports], found
+        if words[0].startswith("+"):
+            if not statements:
+                raise BenchError(f"{path}: a continuation line opens the file")
+            statements[-1] += [word for word in [words[0][1:]] + words[1:] if word]
+        else:
+            statements.append(words)
+    return statements
+
+
+def _subcircuit_names(path):
+    # the kit's libraries hold Latin-1 text (micro signs) in their comments
+    text = Path(path).read_text(errors="replace")
+    return {name.lower() for name in re.findall(r"^[ \t]*\.subckt[ \t]+(\S+)", text, re.I | re.M)}
+
+
+def kit_subcircuits():
+    """Names of every subcircuit that the kit's ngspice model libraries define (rppd, cap_cmim, npn13G2, ...)."""
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / "models"
+    libraries = sorted(folder.glob("*.lib"))
+    if not libraries:
+        raise BenchError(f"no model libraries in {folder}")
+    names = set()
+    for library in libraries:
+        names |= _subcircuit_names(library)
+    return names
+
+
+def header_subcircuits(header):
+    """Subcircuits of the files that a header includes with .include (the project's inductor2, say)."""
+    names = set()
+    for words in _statements(header):
+        if words[0].lower() == ".include" and len(words) > 1:
+            path = Path(words[1].strip("'\""))
+            if not path.is_absolute():
+                path = Path(header).parent / path
+            if not path.is_file():
+                raise BenchError(f"{header}: missing include {path}")
+            names |= _subcircuit_names(path)
+    return names
+
+
+# instances of other kit HBTs would heat without a thermal node that the bench presets
+OTHER_HBTS = ("npn13g2l", "npn13g2v", "npn13g2_5t", "npn13g2l_5t", "npn13g2v_5t")
+# bound on the nesting of subcircuit instances, which also stops a subcircuit that instances itself
+MAX_DEPTH = 16
+# leading nodes of each other element, enough to find a net by name
+ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "e": 2, "g": 2, "f": 2, "h": 2, "b": 2, "q": 3,
+                 "m": 4, "j": 3}
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    statements: list
+
+
+class Netlist:
+    """The subcircuits of a netlist, read once, and the hierarchy below one cell.
+
+    Nets are named relative to the cell: its own nets as they are, a net inside an instance by the instance
+    path (xmain.bias_vf), and a net that reaches a subcircuit's port by the net the port connects to one
+    level up, so every device terminal and bias net carries the name that ngspice gives it below the cell's
+    instance.
+    """
+
+    def __init__(self, path, leaves=None):
+        self.path = Path(path)
+        self.leaves = kit_subcircuits() if leaves is None else {name.lower() for name in leaves}
+        self.subcircuits = {}
+        current = None
+        for words in _statements(self.path):
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                if current is not None:
+                    raise BenchError(f"{self.path}: subcircuit {words[1]} is defined inside {current.name}")
+                if len(words) < 2:
+                    raise BenchError(f"{self.path}: a .subckt line without a name")
+                ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+                current = Subcircuit(words[1].lower(), ports, [])
+                if current.name in self.subcircuits:
+                    raise BenchError(f"{self.path}: subcircuit {current.name} is defined twice")
+            elif keyword.startswith(".ends"):
+                if current is None:
+                    raise BenchError(f"{self.path}: .ends outside a subcircuit")
+                self.subcircuits[current.name] = current
+                current = None
+            elif current is not None and not keyword.startswith("."):
+                current.statements.append(words)
+        if current is not None:
+            raise BenchError(f"{self.path}: subcircuit {current.name} has no .ends")
+
+    def subcircuit(self, name):
+        try:
+            return self.subcircuits[name.lower()]
+        except KeyError:
+            raise BenchError(f"{self.path}: no subcircuit {name}") from None
+
+    def instance(self, words, parent):
+        """(name, subcircuit name, nets) of an X line; a subcircuit that is neither here nor a leaf fails."""
+        instance = words[0].lower()
+        nets = [word.lower() for word in words[1:] if "=" not in word and word.lower() != "params:"]
+        if not nets:
+            raise BenchError(f"{self.path}: {instance} in {parent} names no subcircuit")
+        name = nets.pop()
+        if name not in self.subcircuits and name not in self.leaves:
+            raise BenchError(f"{self.path}: {instance} in {parent} instances {name}, which neither the netlist "
+                             f"nor the kit defines")
+        if name in self.subcircuits and len(nets) != len(self.subcircuits[name].ports):
+            raise BenchError(f"{self.path}: {instance} in {parent} connects {len(nets)} nets to {name}, which has "
+                             f"{len(self.subcircuits[name].ports)} ports")
+        return instance, name, nets
+
+    @staticmethod
+    def _net(net, prefix, ports):
+        if net == "0":
+            return net
+        if net in ports:
+            return ports[net]
+        return f"{prefix}.{net}" if prefix else net
+
+    def _walk(self, subcircuit, prefix, ports, depth):
+        """(path prefix, port map, subcircuit) of the cell and every subcircuit instance below it."""
+        if depth > MAX_DEPTH:
+            raise BenchError(f"{self.path}: subcircuits nest deeper than {MAX_DEPTH} levels below {prefix}")
+        yield prefix, ports, subcircuit
+        for words in subcircuit.statements:
+            if words[0][0] not in "xX":
+                continue
+            name, inner, nets = self.instance(words, subcircuit.name)
+            if inner not in self.subcircuits:
+                continue
+            inner_ports = dict(zip(self.subcircuits[inner].ports, [self._net(net, prefix, ports) for net in nets]))
+            path = f"{prefix}.{name}" if prefix else name
+            yield from self._walk(self.subcircuits[inner], path, inner_ports, depth + 1)
+
+    def hbts(self, cell, path="xdut"):
+        """The cell's ports and every npn13G2 below it, each named by its instance path under `path`."""
+        top = self.subcircuit(cell)
+        found = []
+        for prefix, ports, subcircuit in self._walk(top, "", {port: port for port in top.ports}, 0):
+            for words in subcircuit.statements:
+                if words[0][0] not in "xX":
+                    continue
+                instance, inner, _ = self.instance(words, subcircuit.name)
+                if inner in OTHER_HBTS:
+                    raise BenchError(f"{self.path}: {instance} in {subcircuit.name} is a {inner}, which the bench "
+                                     f"does not handle")
+                hbt = _hbt(words, self.path, ".".join(part for part in (path.lower(), prefix) if part))
+                if hbt:
+                    hbt.collector, hbt.base, hbt.emitter = (self._net(net, prefix, ports)
+                                                            for net in (hbt.collector, hbt.base, hbt.emitter))
+                    found.append(hbt)
+        if not found:
+            raise BenchError(f"{self.path}: no npn13G2 in {cell}")
+        return list(top.ports), found
+
+    def net(self, cell, name):
+        """A net given by its path below the cell (xmain.bias_vf), named as ngspice names it there."""
+        parts = name.lower().split(".")
+        subcircuit = self.subcircuit(cell)
+        prefix, ports = "", {port: port for port in subcircuit.ports}
+        for part in parts[:-1]:
+            found = [words for words in subcircuit.statements if words[0].lower() == part]
+            if not found or found[0][0][0] not in "xX":
+                raise BenchError(f"{self.path}: no instance {part} in {subcircuit.name} (net {name})")
+            instance, inner, nets = self.instance(found[0], subcircuit.name)
+            if inner not in self.subcircuits:
+                raise BenchError(f"{self.path}: {part} in {subcircuit.name} is a kit device (net {name})")
+            subcircuit = self.subcircuits[inner]
+            ports = dict(zip(subcircuit.ports, [self._net(net, prefix, ports) for net in nets]))
+            prefix = f"{prefix}.{instance}" if prefix else instance
+        net = parts[-1]
+        if net not in subcircuit.ports and net not in self._nets(subcircuit):
+            raise BenchError(f"{self.path}: no net {net} in {subcircuit.name} (net {name})")
+        return self._net(net, prefix, ports)
+
+    def _nets(self, subcircuit):
+        nets = set()
+        for words in subcircuit.statements:
+            letter = words[0][0].lower()
+            if letter == "x":
+                nets.update(self.instance(words, subcircuit.name)[2])
+            else:
+                nets.update(word.lower() for word in words[1:1 + ELEMENT_NODES.get(letter, 0)])
+        return nets
+
+
+def read_hbts(netlist, cell, path="xdut", leaves=None):
+    """npn13G2 instances of a cell, down through its subcircuit instances, with their terminal nets and Nx."""
+    return Netlist(netlist, leaves).hbts(cell, path)
 
 
 def read_bench_hbts(circuit):
@@ -138,6 +312,15 @@ def tuning_deck(text, f0, step, source="the sp deck"):
     return "\n".join(lines[:starts[0]] + control + lines[ends[0] + 1:]) + "\n"
 
 
+def transmission_delay(below, above):
+    """Group delay in seconds from a transfer's phase at two (frequency, complex transfer) points either side."""
+    (f_low, low), (f_high, high) = below, above
+    if not 0 < f_low < f_high:
+        raise BenchError(f"the two frequencies must rise, got {f_low} and {f_high}")
+    ratio = complex(high) / complex(low)
+    return -math.atan2(ratio.imag, ratio.real) / (2 * math.pi * float(f_high - f_low))
+
+
 def check_schedule(plan, source):
     """Periods of the plan's level schedule: whole numbers, in an order that leaves every part its room."""
     names = ("window_periods", "thermal_window_periods", "min_warm_periods", "warm_periods", "slow_warm_periods", "check_periods",
@@ -161,19 +344,40 @@ def check_schedule(plan, source):
         raise BenchError(f"{source}: sources must map each drive source to its non-zero share of amp")
 
 
+PLAN_KEYS = ("cell", "circuit", "tuning", "sp_deck", "instance", "nodes", "f0", "r_source", "r_load", "load",
+             "supplies", "current_supplies", "levels_dbm", "step_db", "max_levels", "compression_db",
+             "points_per_period", "warm_periods", "slow_warm_periods", "window_periods", "probe_periods",
+             "probe_window_periods", "thermal_window_periods", "thermal_feedback", "max_passes", "bias_nodes",
+             "min_warm_periods", "check_periods", "emphasis_periods", "tail_periods", "sources")
+# bench: an ideal tank and input match from the sp deck around a bare cell; none: a block matched by its own networks
+TUNINGS = ("bench", "none")
+
+
+def check_plan_keys(plan, source):
+    """Every key that the plan needs, and the tuning's own: cblock with bench tuning, never without it."""
+    for key in PLAN_KEYS:
+        if key not in plan:
+            raise BenchError(f"{source}: no '{key}'")
+    if plan["tuning"] not in TUNINGS:
+        raise BenchError(f"{source}: tuning must be one of {', '.join(TUNINGS)}, got {plan['tuning']!r}")
+    if plan["tuning"] == "bench" and "cblock" not in plan:
+        raise BenchError(f"{source}: no 'cblock' (the series block of the bench tuning)")
+    if plan["tuning"] == "none" and "cblock" in plan:
+        raise BenchError(f"{source}: 'cblock' belongs to bench tuning, and this plan's tuning is none")
+
+
+@dataclass
+class OwnMatch:
+    """A block matched by its own networks: its small-signal S21dd at f0 and its group delay."""
+    frequency: float
+    gain_db: float
+    delay: float
+
+
 class Bench:
     def __init__(self, plan_path, header, netlist, folder):
         self.plan = json.loads(Path(plan_path).read_text())
-        for key in ("cell", "circuit", "sp_deck", "cblock", "instance", "nodes", "f0", "r_source", "r_load",
-                    "load", "supplies", "current_supplies",
-                    "levels_dbm", "step_db", "max_levels", "compression_db", "points_per_period",
-                    "warm_periods", "slow_warm_periods", "window_periods", "probe_periods",
-                    "probe_window_periods", "thermal_window_periods", "thermal_feedback", "max_passes",
-                    "bias_nodes",
-                    "min_warm_periods", "check_periods", "emphasis_periods", "tail_periods",
-                    "sources"):
-            if key not in self.plan:
-                raise BenchError(f"{plan_path}: no '{key}'")
+        check_plan_keys(self.plan, plan_path)
         check_schedule(self.plan, plan_path)
         self.header = Path(header)
         self.netlist = Path(netlist)
@@ -184,7 +388,9 @@ class Bench:
             if not path.is_file():
                 raise BenchError(f"missing file {path}")
         self.instance = self.plan["instance"].lower()
-        ports, self.hbts = read_hbts(self.netlist, self.plan["cell"], self.instance)
+        hierarchy = Netlist(self.netlist, kit_subcircuits() | header_subcircuits(self.header))
+        ports, self.hbts = hierarchy.hbts(self.plan["cell"], self.instance)
+        self.bias_nets = [hierarchy.net(self.plan["cell"], net) for net in self.plan["bias_nodes"]]
         # bench devices self-heat too, and a reference that drifts moves the whole bias
         self.hbts += read_bench_hbts(self.circuit)
         if len(ports) != len(self.plan["nodes"]):
@@ -211,11 +417,12 @@ class Bench:
         self.runs_shared = 0
 
     def node(self, hbt, net):
-        if not hbt.path:
+        """Bench node of a device's net: the cell's ports by their bench names, inner nets under the instance."""
+        if not hbt.path or net == "0":
             return net
         if net in self.ports:
             return self.ports[net]
-        return f"{hbt.path}.{net}"
+        return f"{self.instance}.{net}"
 
     def thermal_node(self, hbt):
         return f"{hbt.key}.t"
@@ -238,11 +445,15 @@ class Bench:
         return names
 
     def bias_nodes(self):
-        """Bench nodes of the plan's slow bias nets: the cell's ports by their bench names, inner nets by path."""
+        """Bench nodes of the plan's slow bias nets, each once: the cell's ports by their bench names, inner nets
+        by path. A net given below an instance (xmain.iref) that reaches a port is named as the port's net."""
         nodes = []
-        for net in self.plan["bias_nodes"]:
-            net = net.lower()
-            nodes.append(self.ports[net] if net in self.ports else f"{self.instance}.{net}")
+        for net in self.bias_nets:
+            node = self.ports[net] if net in self.ports else f"{self.instance}.{net}"
+            if node == "0":
+                raise BenchError(f"bias node {net} is ground")
+            if node not in nodes:
+                nodes.append(node)
         return nodes
 
     def includes(self):
@@ -285,11 +496,14 @@ class Bench:
         if self.solver not in ("klu", "sparse"):
             raise BenchError(f"unknown solver {self.solver!r}, expected klu or sparse")
         tuned = self.tuned
-        lines = [f"power bench {self.plan['cell']}"] + self.includes() + [
-            f".param f0={self.f0:.9g} amp={amp:.9g} cblock={self.plan['cblock']:.6g}",
-            f".param ltank={tuned.ltank_side:.6g} lmatch={tuned.lmatch_side:.6g} cmatch={tuned.cmatch_side:.6g}",
-            f".include {self.circuit}",
-        ]
+        lines = [f"power bench {self.plan['cell']}"] + self.includes()
+        if self.plan["tuning"] == "bench":
+            lines += [f".param f0={self.f0:.9g} amp={amp:.9g} cblock={self.plan['cblock']:.6g}",
+                      f".param ltank={tuned.ltank_side:.6g} lmatch={tuned.lmatch_side:.6g} "
+                      f"cmatch={tuned.cmatch_side:.6g}"]
+        else:
+            lines.append(f".param f0={self.f0:.9g} amp={amp:.9g}")
+        lines.append(f".include {self.circuit}")
         if parametric:
             if presets is None or sorted(self.bias_presets) != sorted(self.bias_nodes()):
                 raise BenchError("a circuit with preset parameters needs a preset for every device and bias node")
@@ -322,6 +536,7 @@ class Bench:
         """Bench tank and input match from the sp deck at the quiescent point, and the chain's group delay.
 
         The deck's control block gives way to one sweep of three points, at f0 and TUNING_STEP either side.
+        A plan without bench tuning takes the group delay from the phase of the block's own S21dd.
         """
         lines = tuning_deck(self.sp_deck.read_text(), self.f0, TUNING_STEP, self.sp_deck).splitlines()
         folder = self.ngspice("tuning", "\n".join(lines[:1] + self.includes() + lines[1:]) + "\n")
@@ -329,6 +544,16 @@ class Bench:
         index = int(numpy.argmin(numpy.abs(differential.f - self.f0)))
         if abs(differential.f[index] - self.f0) > 1.0 or not 0 < index < len(differential.f) - 1:
             raise BenchError(f"the tuning sweep has no point at {self.f0 / 1e9:g} GHz between two others")
+        if self.plan["tuning"] == "none":
+            s21 = differential.s[index - 1:index + 2, 1, 0]
+            if not numpy.all(numpy.abs(s21) > 0):
+                raise BenchError(f"the block's S21dd is zero near {self.f0 / 1e9:g} GHz")
+            self.delay = transmission_delay((differential.f[index - 1], s21[0]), (differential.f[index + 1], s21[2]))
+            self.tuned = OwnMatch(float(differential.f[index]), 20 * math.log10(abs(s21[1])), self.delay)
+            self.log.append(f"no bench tuning: group delay {self.delay / self.period:.3f} periods from the phase "
+                            f"of S21dd, drive {self.emphasis_gain:.3f} times the level's over the first "
+                            f"{self.plan['emphasis_periods']} periods of a transient")
+            return self.tuned
         block = self.plan["cblock"]
         self.tuned = tuning.tune(differential.s[index], self.f0, series_block=block)
         self.delay = tuning.group_delay((differential.f[index - 1], differential.s[index - 1]),
@@ -846,10 +1071,14 @@ def report(levels, hbts, cpu, runs, tuned, compression_db, out=sys.stdout, retri
            iterations=None):
     saturated = power.saturation([(level["pin_dbm"], level["pout_dbm"], level["pae_pct"]) for level in levels],
                                  compression_db)
-    print(f"bench tuning at {tuned.frequency / 1e9:g} GHz: tank {tuned.ltank_side * 1e12:.1f} pH a side, "
-          f"input {tuned.zin_side.real:.2f}{tuned.zin_side.imag:+.2f}j ohm a side matched by "
-          f"{tuned.cmatch_side * 1e15:.1f} fF and {tuned.lmatch_side * 1e12:.1f} pH, "
-          f"small-signal gain {tuned.gain_db:.2f} dB", file=out)
+    if isinstance(tuned, OwnMatch):
+        print(f"no bench tuning, the block's own match: at {tuned.frequency / 1e9:g} GHz S21dd "
+              f"{tuned.gain_db:.2f} dB and a group delay of {tuned.delay * tuned.frequency:.3f} periods", file=out)
+    else:
+        print(f"bench tuning at {tuned.frequency / 1e9:g} GHz: tank {tuned.ltank_side * 1e12:.1f} pH a side, "
+              f"input {tuned.zin_side.real:.2f}{tuned.zin_side.imag:+.2f}j ohm a side matched by "
+              f"{tuned.cmatch_side * 1e15:.1f} fF and {tuned.lmatch_side * 1e12:.1f} pH, "
+              f"small-signal gain {tuned.gain_db:.2f} dB", file=out)
     print("level  pin dBm  pout dBm  gain dB   PAE %  spur dBc  passes", file=out)
     for index, level in enumerate(levels):
         print(f"{index:5d}  {level['pin_dbm']:7.2f}  {level['pout_dbm']:8.3f}  "

@@ -1,0 +1,1 @@
+* no cells: the deck that includes this file holds its whole circuit
