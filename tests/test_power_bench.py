@@ -806,3 +806,21 @@ def test_a_phase_slope_needs_rising_frequencies(below, above):
 
     with pytest.raises(BenchError, match="must rise"):
         transmission_delay(below, above)
+
+
+def test_the_doherty_plan_reads_the_committed_schematic(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include {ROOT / 'models' / 'inductor2.lib'}\n.param vdd=2.5\n.param vdd_bias=1.2\n")
+    bench = Bench(ROOT / "benches" / "plans" / "doherty_pa.json", header, ROOT / "netlist" / "doherty_pa.spice", tmp_path)
+    paths = {hbt.path for hbt in bench.hbts}
+    assert paths == {"xdut.xmain", "xdut.xaux"}
+    assert len(bench.hbts) == 68
+    # the cells' reference and base feeds are the Doherty's own nets
+    nodes = bench.bias_nodes()
+    assert {"xdut.iref_main", "xdut.iref_aux", "xdut.bm_p", "xdut.ba_p", "xdut.xmain.vcb", "xdut.pg_m"} <= set(nodes)
+    assert len(nodes) == len(set(nodes)) == len(bench.plan["bias_nodes"])
+    bench.tuned = OwnMatch(28e9, 19.0, 3.5 * PERIOD)
+    text = bench.deck(0.5, 10, None)
+    for name in ("ltank", "lmatch", "cmatch", "cblock"):
+        assert name not in text
+    assert "v(xdut.xmain.xceqa0.t)" in text and "@q.xdut.xaux.xqcbn1.qnpn13g2[ic]" in text
