@@ -136,18 +136,67 @@ with ``k_wide_min`` of 5.40 and 3.34.
 Power bench
 -----------
 
-The plan file (``benches/plans/cascode_main.json``) holds the cell, the bench
-circuit, the supplies and the drive plan. The bench first runs the sp deck's
+Each plan (``benches/plans/cascode_main.json``,
+``benches/plans/doherty_pa.json``) holds the cell, the bench circuit, the
+tuning, the supplies and the drive plan. The bench first runs the sp deck's
 circuit at the corner over three points (28 GHz and 50 MHz either side, in
-place of the deck's own sweep) and takes the tuning and the chain's group
-delay from them. The transient circuit
-(``benches/cascode_power.cir``) then drives the cell from a 100 ohm
+place of the deck's own sweep). The plan's ``tuning`` sets what is taken from
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``tuning``
+     - cell
+     - taken from the three points
+   * - ``bench``
+     - a bare cell (``cascode_main``)
+     - an ideal tank and input match, and the group delay of the tuned chain
+   * - ``none``
+     - a block matched by its own networks (``doherty_pa``)
+     - the group delay, from the phase of the block's S21dd between 27.95 and 28.05 GHz
+
+A plan with bench tuning must give the series block ``cblock``, and a plan
+without must not. A plan whose ``tuning`` is missing or not one of the two
+fails the run.
+
+The cascode's transient circuit
+(``benches/cascode_power.cir``) drives the cell from a 100 ohm
 differential source through the tuned input match and a 0.3 pF series block
 (taken out of the match's inductor), biases it as the sp deck does (the
 cell's own networks, the reference current from VCC and 2 nH chokes from
 ``VBB``), and loads each collector with its tank inductor from VCC and
 50 ohm. Blocks and feeds are kept small, and the output blocks never recharge
 because the tank holds every collector at VCC.
+
+The Doherty's circuit (``benches/doherty_power.cir``) has no bench element
+between the block and its terminations: a 100 ohm differential source at
+``RFIN``, 50 ohm a side to ground at ``RFOUT`` (the block blocks the DC of its
+own output), VCC, VDD_BIAS, and an ideal 100 uA reference current drawn from
+VDD_BIAS into ``IREF``. PDC counts VCC and VDD_BIAS, so the reference
+current's power is part of it. Its sp deck, ``benches/doherty_sp.sp``, has the
+same surroundings with 50 ohm ports at the pins.
+
+The bench reads the HBTs from the netlist below the cell's subcircuit, down
+through every subcircuit instance that the netlist defines (the schematic of
+``doherty_pa`` holds ``cascode_main`` as ``xmain``), and names each device by
+its instance path as ngspice does (``xdut.xmain.xceqa0``, whose current is
+``@q.xdut.xmain.xceqa0.qnpn13g2[ie]`` and whose thermal node is
+``xdut.xmain.xceqa0.t``). A terminal that reaches a subcircuit's port takes
+the net that the port connects to one level up, so every terminal ends as a
+bench node or an inner net under ``xdut``. The plan's ``bias_nodes`` are named
+from the cell in the same way: ``xmain.vcb`` is ``xdut.xmain.vcb``, and
+``xmain.iref`` is the Doherty's own ``iref_main``. Two that meet on one net are
+preset once. Instances of the kit's subcircuits (those of the model libraries
+in the kit's ``libs.tech/ngspice/models``) and of subcircuits in files that the
+header includes (``inductor2``) are leaves. The reader fails on an instance of
+a subcircuit that none of these defines, on an instance whose net count
+differs from its subcircuit's port count, on a bias node that is no net of its
+subcircuit, on instances nested deeper than 16 levels, and on a kit HBT other
+than npn13G2, whose thermal node the bench would not preset. In
+``tests/test_power_bench.py::test_hierarchical_vectors_resolve_in_ngspice``
+ngspice prints every vector that the bench names for the two-level case
+``tests/cases/power_hierarchy.spice``.
 
 The transients use KLU (``.option klu``), which the kit's ``.spiceinit``
 leaves off. On the extracted cells Sparse 1.3 fills in three to four times
@@ -192,7 +241,9 @@ sweep at 28 GHz and 50 MHz either side, and drives the first 4 periods of each
 transient at 1 / (1 - exp(-4 T / delay)) times the level's amplitude (at most
 3 times), the multiple that brings a one-pole envelope with that time constant
 to its final value at 4 periods. On the extracted ``cascode_main`` at tt the
-delay came out at 4.39 periods and the multiple at 1.67.
+delay came out at 4.39 periods and the multiple at 1.67. Without bench tuning
+the delay is that of the block's own S21dd. On the schematic of
+``doherty_pa`` at tt it came out at 3.49 periods and the multiple at 1.47.
 
 Each transient presets the HBTs' thermal nodes and the plan's ``bias_nodes``
 with ``.ic``. The first level starts from the operating point, which holds the
@@ -302,6 +353,45 @@ explain the extracted cell's part of it; that cause is not found. The miss is
 listed here and in the issue's closing note; CI holds the schematic at tt
 only.
 
+The Doherty was run on its schematic at tt only, outside signoff and outside
+CI, at commit 8605f24. The bench was started directly with a header of
+signoff's tt corner (the kit's typical libraries, 27 C, ``vdd`` 2.5 V and
+``vdd_bias`` 1.2 V) and a netlist of ``netlist/doherty_pa.spice`` followed by
+``models/inductor2.lib``, the fast and the slow mode each alone on one core.
+Both modes ran every level in one transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - psat_dbm
+     - pae_peak_pct
+     - pae_bo6_pct
+     - gain_ss_db
+     - bench_cpu_s
+     - bench_iterations
+   * - fast
+     - 14.566
+     - 24.668
+     - 15.882
+     - 18.886
+     - 14.4
+     - 26198
+   * - slow
+     - 14.559
+     - 24.654
+     - 15.874
+     - 18.889
+     - 121.9
+     - 266954
+
+No level differs by more than 0.019 dB (11.886 against 11.867 dBm at
+-5 dBm). The compression crosses 4 dB at -0.32 dBm available, between the
+levels at -5 and 0 dBm, and the largest output of the sweep was 16.48 dBm at
+4 dBm. The same fast run without any bias preset (an empty ``bias_nodes``)
+read 14.548 dBm, 24.594 % and 15.855 %, further from the slow mode, with no
+retry either. The block's extracted view and the other corners were not run.
+
 In CI,
 ``tests/test_power_bench.py::test_fast_and_slow_modes_agree_on_the_schematic``
 runs both modes on the schematic at tt and holds the same limits, and
@@ -309,9 +399,18 @@ runs both modes on the schematic at tt and holds the same limits, and
 starts a level 5 K above its settled rise, which passes the electrical rule
 and fails the thermal one, and needs a retry that settles.
 
-The drive plan starts at -25, -10, -4 and 0 dBm of available power and adds
-3 dB steps, up to 6 levels, until the gain has compressed by at least 4 dB
-from the first level.
+The cascode's drive plan starts at -25, -10, -4 and 0 dBm of available power
+and adds 3 dB steps, up to 6 levels, until the gain has compressed by at least
+4 dB from the first level. The Doherty's starts at -20, -5, 0 and 4 dBm and
+adds 3 dB steps up to 7 levels (13 dBm), which brackets 4 dB of compression
+for a small-signal gain of 12 dB and a Psat up to 16 dBm.
+
+The Doherty's ``bias_nodes`` are the slow nets of each cell's bias network, as
+in the cascode's plan (``vcb``, ``bias_vf``, ``bias_cf``, ``bias_b2``,
+``bias_cref``, the reference ``iref`` and the base feed ``in_p``, and the
+auxiliary's ``bias_joff``), and the gates of the block's two PMOS mirrors
+(``pg_m`` and ``pg_a``), each with a MIM capacitor of 25.77 um a side to VCC
+behind a diode-connected PMOS.
 
 Psat is the largest output reached up to 4 dB of gain compression against the
 first level (``compression_db`` in the plan). The output at exactly 4 dB is

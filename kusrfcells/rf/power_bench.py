@@ -349,7 +349,7 @@ PLAN_KEYS = ("cell", "circuit", "tuning", "sp_deck", "instance", "nodes", "f0", 
              "points_per_period", "warm_periods", "slow_warm_periods", "window_periods", "probe_periods",
              "probe_window_periods", "thermal_window_periods", "thermal_feedback", "max_passes", "bias_nodes",
              "min_warm_periods", "check_periods", "emphasis_periods", "tail_periods", "sources")
-# bench: an ideal tank and input match from the sp deck around a bare cell; none: a block matched by its own networks
+# bench puts an ideal tank and input match around a bare cell, none leaves a block on its own match
 TUNINGS = ("bench", "none")
 
 
