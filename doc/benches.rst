@@ -353,48 +353,65 @@ explain the extracted cell's part of it; that cause is not found. The miss is
 listed here and in the issue's closing note; CI holds the schematic at tt
 only.
 
-The Doherty was run on its schematic at tt only, outside signoff and outside
-CI, at commit 8605f24. The bench was started directly with a header of
-signoff's tt corner (the kit's typical libraries, 27 C, ``vdd`` 2.5 V and
-``vdd_bias`` 1.2 V) and a netlist of ``netlist/doherty_pa.spice`` followed by
-``models/inductor2.lib``, the fast and the slow mode each alone on one core.
-Both modes ran every level in one transient.
+The Doherty was run on its schematic at every corner, outside signoff and
+outside CI, with the bench's code of commit 8605f24. The bench was started
+directly with signoff's header of each corner (written by ``signoff sim
+signoff/cascode.toml power``, whose corners are the Doherty's) and a netlist of
+``netlist/doherty_pa.spice`` followed by ``models/inductor2.lib``, each run
+alone on one core.
 
 .. list-table::
    :header-rows: 1
 
-   * - mode
-     - psat_dbm
-     - pae_peak_pct
-     - pae_bo6_pct
+   * - corner
+     - psat_dbm fast / slow
+     - pae_peak_pct fast / slow
+     - pae_bo6_pct fast / slow
      - gain_ss_db
-     - bench_cpu_s
-     - bench_iterations
-   * - fast
-     - 14.566
-     - 24.668
-     - 15.882
-     - 18.886
-     - 14.4
-     - 26198
-   * - slow
-     - 14.559
-     - 24.654
-     - 15.874
-     - 18.889
-     - 121.9
-     - 266954
+     - bench_cpu_s fast / slow
+     - bench_retries fast / slow
+   * - tt
+     - 14.566 / 14.559
+     - 24.668 / 24.654
+     - 15.882 / 15.874
+     - 18.89
+     - 14.4 / 121.9
+     - 0 / 0
+   * - ss_hot
+     - 14.929 / 14.935
+     - 20.423 / 20.433
+     - 12.664 / 12.684
+     - 13.58
+     - 41.2 / 155.8
+     - 0 / 0
+   * - ff_cold
+     - 14.455 / 14.440
+     - 24.554 / 24.633
+     - 14.525 / 14.531
+     - 22.34
+     - 37.8 / 349.3
+     - 3 / 3
 
-No level differs by more than 0.019 dB (11.886 against 11.867 dBm at
--5 dBm). The compression crosses 4 dB at -0.32 dBm available, between the
-levels at -5 and 0 dBm, and the largest output of the sweep was 16.48 dBm at
-4 dBm. The same fast run without any bias preset (an empty ``bias_nodes``)
-read 14.548 dBm, 24.594 % and 15.855 %, further from the slow mode, with no
-retry either. The block's extracted view and the other corners were not run.
+At every corner psat, pae_peak and pae_bo6 lie within 0.05 dB and 0.3 PAE
+points of the slow mode. The largest level difference is at ff_cold at 4 dBm (17.335 against 17.293 dBm),
+and at 0 dBm there the PAE reads 24.32 against 24.01 %. At ff_cold the fast
+mode retried level 2 twice and level 3 once, because their first transients
+ended 2.0 and 2.4 K off the thermal target, and the slow mode retried
+levels 1 to 3 once each on the thermal rule. The compression crosses 4 dB
+between the levels at -5 and 0 dBm at tt and at ff_cold, and between 4 and
+7 dBm at ss_hot, the one corner that needed a fifth level. At tt the same fast
+run without any bias preset (an empty ``bias_nodes``) read 14.548 dBm,
+24.594 % and 15.855 %, further from the slow mode, with no retry either.
+
+At ff_cold the slow mode's ``spur_dbc`` was -56.5 dBc at 0 dBm and -60.0 dBc
+at 4 dBm, where tt and ss_hot read below -90 dBc at every level. A line that
+remains after 408 periods is not the start-up ring of the fast mode, and its
+cause is not found. The block's extracted view was not run.
 
 In CI,
 ``tests/test_power_bench.py::test_fast_and_slow_modes_agree_on_the_schematic``
-runs both modes on the schematic at tt and holds the same limits, and
+runs both modes on the schematic of ``cascode_main`` at tt and holds the same
+limits, and
 ``tests/test_power_bench.py::test_planted_5_k_preset_is_caught_on_the_schematic``
 starts a level 5 K above its settled rise, which passes the electrical rule
 and fails the thermal one, and needs a retry that settles.

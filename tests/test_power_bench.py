@@ -684,7 +684,8 @@ def test_a_subcircuit_of_the_headers_include_is_a_leaf(tmp_path):
     library = tmp_path / "coil.lib"
     library.write_text(".subckt nokit_coil A B\nL1 A B 1n\n.ends nokit_coil\n")
     header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.include {library}\n.param vdd=2.5\n")
+    # signoff writes the project's includes quoted
+    header.write_text(f"* tt\n.include \"{library}\"\n.param vdd=2.5\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt cell A B VSS\nXL1 A B nokit_coil\nXQ1 B A VSS VSS npn13G2 Nx=1\n.ends cell\n")
     assert header_subcircuits(header) == {"nokit_coil"}
