@@ -404,9 +404,13 @@ run without any bias preset (an empty ``bias_nodes``) read 14.548 dBm,
 24.594 % and 15.855 %, further from the slow mode, with no retry either.
 
 At ff_cold the slow mode's ``spur_dbc`` was -56.5 dBc at 0 dBm and -60.0 dBc
-at 4 dBm, where tt and ss_hot read below -90 dBc at every level. A line that
-remains after 408 periods is not the start-up ring of the fast mode, and its
-cause is not found. The block's extracted view was not run.
+at 4 dBm, where tt and ss_hot read below -90 dBc at every level. The record of
+the 4 dBm level was looked at once more, outside the bench. A window of 400
+periods shows no discrete line. Its largest bins lie within 0.3 GHz of f0, at
+-64 to -66 dBc, and the fundamental's envelope, taken two periods at a time,
+wanders by 0.05 % over the last 200 periods. The short window reads that
+wander as lines next to the fundamental. Its cause is not found. The block's
+extracted view was not run.
 
 In CI,
 ``tests/test_power_bench.py::test_fast_and_slow_modes_agree_on_the_schematic``
