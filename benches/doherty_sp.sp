@@ -1,16 +1,16 @@
-doherty_pa small-signal S-parameters, 50 ohm a side at the block's pins
+doherty_pa small-signal S-parameters at the quiescent point, 50 ohm a side at the block's pins
 
 XDUT rfin_p rfin_n rfout_p rfout_n vcc vdd_bias iref 0 doherty_pa
 
-* ports; the block blocks DC at its input and at its output
+* ports, straight on the pins because the block carries its own match and DC blocks
 VP1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50
 VP2 rfout_p 0 dc 0 ac 1 portnum 2 z0 50
 VP3 rfin_n 0 dc 0 ac 1 portnum 3 z0 50
 VP4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 
-* supplies, and the ideal 100 uA reference drawn from VDD_BIAS
+* supplies and the ideal bench reference current
 VCC vcc 0 {vdd}
-VDD_BIAS vdd_bias 0 {vdd_bias}
+VBIAS vdd_bias 0 {vdd_bias}
 IREF vdd_bias iref 100u
 
 .control
@@ -20,13 +20,11 @@ set wr_singlescale
 
 op
 let icc = -i(VCC)*1e3
-let ibias = -i(VDD_BIAS)*1e3
-let vbbm = v(xdut.vbbm)
-let vbba = v(xdut.vbba)
+let ibias = -i(VBIAS)*1e3
+let port_dc = 1e6*(abs(i(VP1)) + abs(i(VP2)) + abs(i(VP3)) + abs(i(VP4)))
 echo "icc_ma = $&icc"
 echo "ibias_ma = $&ibias"
-echo "vbbm_v = $&vbbm"
-echo "vbba_v = $&vbba"
+echo "port_dc_ua = $&port_dc"
 
 * wide sweep, the dense band, then past 80 GHz for the unilateral-gain check
 sp lin 80 1e9 80e9

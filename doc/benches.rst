@@ -51,8 +51,8 @@ ports, so the inputs and the outputs are put side by side first).
      - greatest abs S11dd from 26.5 to 29.5 GHz
    * - ``k_min``, ``delta_max``
      - least Rollett K and greatest abs delta of the differential two-port, 1 to 80 GHz
-   * - ``k_cm_min``
-     - least Rollett K of the common-mode two-port, 1 to 80 GHz
+   * - ``k_cm_min``, ``delta_cm_max``
+     - least Rollett K and greatest abs delta of the common-mode two-port, 1 to 80 GHz
    * - ``k_wide_fail_points``
      - number of points above 80 GHz, up to the top of the sweep, where the differential or the common-mode two-port has K <= 1 or abs delta >= 1 while U >= 1 or is not passive
    * - ``k_wide_min``
@@ -132,6 +132,102 @@ well. The measurement fails if the sweep has no point above 80 GHz, and
 ``wide_top_ghz`` shows how far it reached. At tt
 the schematic and the extracted cell have no failing point up to 200 GHz,
 with ``k_wide_min`` of 5.40 and 3.34.
+
+Doherty S-parameter benches
+---------------------------
+
+``benches/doherty_sp.sp`` takes ``doherty_pa`` at its quiescent point with
+the surroundings that the PA has on the chip: VCC from ``vdd``, ``VDD_BIAS``
+from ``vdd_bias``, an ideal 100 uA reference from ``VDD_BIAS`` into ``IREF``
+and four 50 ohm ports straight on the pins (port 1 ``RFIN_P``, 2
+``RFOUT_P``, 3 ``RFIN_N``, 4 ``RFOUT_N``). The block carries its own match,
+DC blocks, VCC feed and base feeds, so the deck adds no block, choke, tank or
+match. The sweep is that of the cascode decks, and ``measure sp`` prints the
+figures of the table above. The deck also prints ``icc_ma``, ``ibias_ma``
+and ``port_dc_ua``, the summed DC current of the four ports, which must be
+zero for a block with DC blocks at its pins.
+
+``benches/doherty_aux_on_sp.sp`` runs the same sweep with the auxiliary at
+its mean current under drive. An ideal bench source ``IAUX`` from ground
+into the inner net ``xdut.iref_aux`` raises the auxiliary's reference. The
+deck sizes it at each corner and sample. A DC sweep of ``IAUX`` from 0 to
+20 mA in 50 uA steps is taken, and the value at which the rise of the VCC
+current over the quiescent point reaches ``ie_aux_on`` times ``aux_emitters``
+(2 mA and 20 by default) is used for the sp sweep. The rise is taken as the
+auxiliary's collector current. This holds while the main's bias does not
+move with ``iref_aux``, and the block's base feeds must keep the two arrays'
+bases apart at DC. A run whose sweep never reaches the target stops with an
+error before the sp sweep, and so does one whose block has no
+``iref_aux`` net, because ``IAUX`` then moves no VCC current.
+The deck prints ``iaux_a`` (the added current), ``ie_aux_ma`` (the current
+an emitter that it gives), ``icc_ma`` and ``vref_aux_v``.
+``tests/test_doherty_benches.py`` runs the deck on kit-free stand-ins of the
+block.
+
+The schematic of commit 9b271f3 was run with ``signoff sim
+doc/runs/doherty_sp.toml BENCH --corner NAME --schematic --samples 0``, a
+configuration that holds the two decks and the rows proposed for them. In the
+table, "aux on" is the second deck at 2 mA an emitter. The worst abs S11dd
+lies at 26.5 GHz at ff_cold, which misses the -10 dB row. The greatest abs
+delta of both modes lies at 80 GHz, where the block's ports reflect almost
+all of the power (abs S11dd 0.987 and abs S22dd 0.995 at ff_cold) and abs
+S21dd is 0.002, so the 0.98 there comes from the passive out-of-band match
+and not from gain.
+
+.. list-table:: Doherty sp benches, schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``gain_db``
+     - 19.09
+     - 13.75
+     - 22.52
+   * - ``s11_db``
+     - -15.20
+     - -14.15
+     - -8.15
+   * - ``k_min`` / ``k_cm_min``
+     - 16.45 / 4.56
+     - 19.98 / 6.58
+     - 13.56 / 3.07
+   * - ``delta_max`` / ``delta_cm_max``
+     - 0.979 / 0.978
+     - 0.977 / 0.975
+     - 0.982 / 0.980
+   * - ``k_wide_fail_points``, both decks
+     - 0
+     - 0
+     - 0
+   * - ``icc_ma``
+     - 16.60
+     - 15.39
+     - 17.79
+   * - aux on: ``iaux_a``
+     - 2.824 mA
+     - 2.187 mA
+     - 3.726 mA
+   * - aux on: ``k_min`` / ``k_cm_min``
+     - 14.37 / 4.01
+     - 14.06 / 5.23
+     - 14.34 / 2.94
+   * - aux on: ``gain_db`` / ``s11_db``
+     - 18.41 / -12.75
+     - 12.86 / -7.21
+     - 21.76 / -12.02
+
+The sizing was compared once with the device currents on the same
+schematic (``@q`` collector currents of the auxiliary's 20 common-emitter
+devices, outside signoff). At the three corners the mean was 1.492 to
+1.494 mA for a target of 1.5 mA and 1.992 to 1.997 mA for 2 mA, and the
+main's devices moved by less than 0.01 uA. At ss_hot the auxiliary's network
+cannot hold more than about 2.88 mA an emitter at DC (at about 7 mA of
+``IAUX``), so a target of 3 mA fails there. Over 30 mismatch samples at tt
+(``--samples 30``) the least ``k_cm_min`` is 4.39 at the quiescent point and
+3.85 with the auxiliary on at 1.5 and 2 mA, and the worst ``s11_db`` is
+-13.60 dB.
 
 Power bench
 -----------
