@@ -339,7 +339,8 @@ transient at 1 / (1 - exp(-4 T / delay)) times the level's amplitude (at most
 to its final value at 4 periods. On the extracted ``cascode_main`` at tt the
 delay came out at 4.39 periods and the multiple at 1.67. Without bench tuning
 the delay is that of the block's own S21dd. On the schematic of
-``doherty_pa`` at tt it came out at 3.49 periods and the multiple at 1.47.
+``doherty_pa`` at tt (commit 9f52ea4) it came out at 3.07 periods and the
+multiple at 1.37.
 
 Each transient presets the HBTs' thermal nodes and the plan's ``bias_nodes``
 with ``.ic``. The first level starts from the operating point, which holds the
@@ -449,12 +450,12 @@ explain the extracted cell's part of it; that cause is not found. The miss is
 listed here and in the issue's closing note; CI holds the schematic at tt
 only.
 
-The Doherty was run on its schematic at every corner, outside signoff and
-outside CI, with the bench's code of commit 8605f24. The bench was started
-directly with signoff's header of each corner (written by ``signoff sim
-signoff/cascode.toml power``, whose corners are the Doherty's) and a netlist of
-``netlist/doherty_pa.spice`` followed by ``models/inductor2.lib``, each run
-alone on one core.
+The Doherty was run on its schematic of commit 9f52ea4 at every corner,
+outside CI, with ``signoff sim doc/runs/doherty_power.toml power --corner NAME
+--schematic --samples 0`` for the fast mode. That configuration holds the
+power bench as a command bench and the ``inductor2`` model, with the
+block's corners. The slow mode was started directly on the header and the
+netlist that signoff wrote for each corner. Each run had one core to itself.
 
 .. list-table::
    :header-rows: 1
@@ -465,48 +466,51 @@ alone on one core.
      - pae_bo6_pct fast / slow
      - gain_ss_db
      - bench_cpu_s fast / slow
+     - bench_iterations fast / slow
      - bench_retries fast / slow
    * - tt
-     - 14.566 / 14.559
-     - 24.668 / 24.654
-     - 15.882 / 15.874
-     - 18.89
-     - 14.4 / 121.9
+     - 15.669 / 15.664
+     - 24.137 / 24.157
+     - 16.411 / 16.398
+     - 17.83
+     - 13.2 / 138.7
+     - 26062 / 271104
      - 0 / 0
    * - ss_hot
-     - 14.929 / 14.935
-     - 20.423 / 20.433
-     - 12.664 / 12.684
-     - 13.58
-     - 41.2 / 155.8
+     - 14.898 / 14.881
+     - 20.965 / 20.931
+     - 12.944 / 12.925
+     - 14.03
+     - 43.0 / 181.1
+     - 44033 / 322050
      - 0 / 0
    * - ff_cold
-     - 14.455 / 14.440
-     - 24.554 / 24.633
-     - 14.525 / 14.531
-     - 22.34
-     - 37.8 / 349.3
+     - 15.016 / 14.974
+     - 23.662 / 23.580
+     - 16.137 / 16.047
+     - 20.80
+     - 70.5 / 374.0
+     - 94620 / 721751
      - 3 / 3
 
 At every corner psat, pae_peak and pae_bo6 lie within 0.05 dB and 0.3 PAE
-points of the slow mode. The largest level difference is at ff_cold at 4 dBm (17.335 against 17.293 dBm),
-and at 0 dBm there the PAE reads 24.32 against 24.01 %. At ff_cold the fast
-mode retried level 2 twice and level 3 once, because their first transients
-ended 2.0 and 2.4 K off the thermal target, and the slow mode retried
-levels 1 to 3 once each on the thermal rule. The compression crosses 4 dB
-between the levels at -5 and 0 dBm at tt and at ff_cold, and between 4 and
-7 dBm at ss_hot, the one corner that needed a fifth level. At tt the same fast
-run without any bias preset (an empty ``bias_nodes``) read 14.548 dBm,
-24.594 % and 15.855 %, further from the slow mode, with no retry either.
+points of the slow mode, the largest being psat at ff_cold (+0.042 dB). No
+level differs by more than 0.024 dB (15.988 against 15.964 dBm at ff_cold at
+0 dBm, where the PAE reads 23.92 against 23.82 %). At ff_cold the fast mode
+retried the 0 dBm level once and the 4 dBm level twice, on the thermal rule,
+and the slow mode retried the levels at -5, 0 and 4 dBm once each. The
+compression crosses 4 dB between the levels at 0 and 4 dBm at tt, between
+-5 and 0 dBm at ff_cold, and between 4 and 7 dBm at ss_hot, the one corner
+that needed a fifth level.
 
-At ff_cold the slow mode's ``spur_dbc`` was -56.5 dBc at 0 dBm and -60.0 dBc
-at 4 dBm, where tt and ss_hot read below -90 dBc at every level. The record of
-the 4 dBm level was looked at once more, outside the bench. A window of 400
-periods shows no discrete line. Its largest bins lie within 0.3 GHz of f0, at
--64 to -66 dBc, and the fundamental's envelope, taken two periods at a time,
-wanders by 0.05 % over the last 200 periods. The short window reads that
-wander as lines next to the fundamental. Its cause is not found. The block's
-extracted view was not run.
+At ff_cold the slow mode's ``spur_dbc`` was -58.9 dBc, at 0 dBm, where tt and
+ss_hot read -101.9 and -82.8 dBc. On the schematic of commit 9b271f3 the slow
+mode read -56.5 dBc there too, and that record of the 4 dBm level was looked
+at once more, outside the bench. A window of 400 periods shows no discrete
+line. Its largest bins lie within 0.3 GHz of f0, at -64 to -66 dBc, and the
+fundamental's envelope, taken two periods at a time, wanders by 0.05 % over
+the last 200 periods. The short window reads that wander as lines next to the
+fundamental. Its cause is not found. The block's extracted view was not run.
 
 In CI,
 ``tests/test_power_bench.py::test_fast_and_slow_modes_agree_on_the_schematic``
@@ -524,10 +528,19 @@ for a small-signal gain of 12 dB and a Psat up to 16 dBm.
 
 The Doherty's ``bias_nodes`` are the slow nets of each cell's bias network, as
 in the cascode's plan (``vcb``, ``bias_vf``, ``bias_cf``, ``bias_b2``,
-``bias_cref``, the reference ``iref`` and the base feed ``in_p``, and the
-auxiliary's ``bias_joff``), and the gates of the block's two PMOS mirrors
-(``pg_m`` and ``pg_a``), each with a MIM capacitor of 25.77 um a side to VCC
-behind a diode-connected PMOS.
+``bias_cref`` and the reference ``iref``, and the auxiliary's ``bias_joff``),
+each cell's base feed ``vbb`` (the block's ``vbbm`` and ``vbba``), and the
+gates of the block's two PMOS mirrors (``pg_m`` and ``pg_a``), each with a MIM
+capacitor of 25.77 um a side to VCC behind a diode-connected PMOS. The base
+feed is preset on ``vbb``, which both sides share through the block's own
+coils, and not on one base. With a preset on ``in_p`` alone (``bm_p`` and
+``ba_p``), the fast mode at ff_cold ended the 4 dBm level 0.70 and 0.78 K off
+the thermal target in its second and third transients (the third on the
+main's P-side common-base devices, while the main's ``vcb`` still moved by
+2.8 mV over 6 periods), so the run failed with three transients a level. With
+the preset on ``vbb`` that level settled in its third transient, and with the
+preset on ``in_p`` in its fourth when more were allowed. The plan allows four
+transients a level (``max_passes``), one more than the cascode's.
 
 Psat is the largest output reached up to 4 dB of gain compression against the
 first level (``compression_db`` in the plan). The output at exactly 4 dB is

@@ -818,7 +818,7 @@ def test_the_doherty_plan_reads_the_committed_schematic(tmp_path):
     assert len(bench.hbts) == 68
     # the cells' reference and base feeds are the Doherty's own nets
     nodes = bench.bias_nodes()
-    assert {"xdut.iref_main", "xdut.iref_aux", "xdut.bm_p", "xdut.ba_p", "xdut.xmain.vcb", "xdut.pg_m"} <= set(nodes)
+    assert {"xdut.iref_main", "xdut.iref_aux", "xdut.vbbm", "xdut.vbba", "xdut.xmain.vcb", "xdut.pg_m"} <= set(nodes)
     assert len(nodes) == len(set(nodes)) == len(bench.plan["bias_nodes"])
     bench.tuned = OwnMatch(28e9, 19.0, 3.5 * PERIOD)
     text = bench.deck(0.5, 10, None)
