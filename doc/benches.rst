@@ -450,9 +450,10 @@ explain the extracted cell's part of it; that cause is not found. The miss is
 listed here and in the issue's closing note; CI holds the schematic at tt
 only.
 
-The Doherty was run on its schematic of commit 9f52ea4 at every corner,
-outside CI, with ``signoff sim doc/runs/doherty_power.toml power --corner NAME
---schematic --samples 0`` for the fast mode. That configuration holds the
+The Doherty was run on its schematic at every corner, outside CI, with the
+plan and the bench of commit 4e1a475 (the schematic is that of 9f52ea4) and
+``signoff sim doc/runs/doherty_power.toml power --corner NAME --schematic
+--samples 0`` for the fast mode. That configuration holds the
 power bench as a command bench and the ``inductor2`` model, with the
 block's corners. The slow mode was started directly on the header and the
 netlist that signoff wrote for each corner. Each run had one core to itself.
