@@ -232,18 +232,67 @@ cannot hold more than about 2.88 mA an emitter at DC (at about 7 mA of
 Power bench
 -----------
 
-The plan file (``benches/plans/cascode_main.json``) holds the cell, the bench
-circuit, the supplies and the drive plan. The bench first runs the sp deck's
+Each plan (``benches/plans/cascode_main.json``,
+``benches/plans/doherty_pa.json``) holds the cell, the bench circuit, the
+tuning, the supplies and the drive plan. The bench first runs the sp deck's
 circuit at the corner over three points (28 GHz and 50 MHz either side, in
-place of the deck's own sweep) and takes the tuning and the chain's group
-delay from them. The transient circuit
-(``benches/cascode_power.cir``) then drives the cell from a 100 ohm
+place of the deck's own sweep). The plan's ``tuning`` sets what is taken from
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``tuning``
+     - cell
+     - taken from the three points
+   * - ``bench``
+     - a bare cell (``cascode_main``)
+     - an ideal tank and input match, and the group delay of the tuned chain
+   * - ``none``
+     - a block matched by its own networks (``doherty_pa``)
+     - the group delay, from the phase of the block's S21dd between 27.95 and 28.05 GHz
+
+A plan with bench tuning must give the series block ``cblock``, and a plan
+without must not. A plan whose ``tuning`` is missing or not one of the two
+fails the run.
+
+The cascode's transient circuit
+(``benches/cascode_power.cir``) drives the cell from a 100 ohm
 differential source through the tuned input match and a 0.3 pF series block
 (taken out of the match's inductor), biases it as the sp deck does (the
 cell's own networks, the reference current from VCC and 2 nH chokes from
 ``VBB``), and loads each collector with its tank inductor from VCC and
 50 ohm. Blocks and feeds are kept small, and the output blocks never recharge
 because the tank holds every collector at VCC.
+
+The Doherty's circuit (``benches/doherty_power.cir``) has no bench element
+between the block and its terminations: a 100 ohm differential source at
+``RFIN``, 50 ohm a side to ground at ``RFOUT`` (the block blocks the DC of its
+own output), VCC, VDD_BIAS, and an ideal 100 uA reference current drawn from
+VDD_BIAS into ``IREF``. PDC counts VCC and VDD_BIAS, so the reference
+current's power is part of it. Its sp deck, ``benches/doherty_sp.sp``, has the
+same surroundings with 50 ohm ports at the pins.
+
+The bench reads the HBTs from the netlist below the cell's subcircuit, down
+through every subcircuit instance that the netlist defines (the schematic of
+``doherty_pa`` holds ``cascode_main`` as ``xmain``), and names each device by
+its instance path as ngspice does (``xdut.xmain.xceqa0``, whose current is
+``@q.xdut.xmain.xceqa0.qnpn13g2[ie]`` and whose thermal node is
+``xdut.xmain.xceqa0.t``). A terminal that reaches a subcircuit's port takes
+the net that the port connects to one level up, so every terminal ends as a
+bench node or an inner net under ``xdut``. The plan's ``bias_nodes`` are named
+from the cell in the same way: ``xmain.vcb`` is ``xdut.xmain.vcb``, and
+``xmain.iref`` is the Doherty's own ``iref_main``. Two that meet on one net are
+preset once. Instances of the kit's subcircuits (those of the model libraries
+in the kit's ``libs.tech/ngspice/models``) and of subcircuits in files that the
+header includes (``inductor2``) are leaves. The reader fails on an instance of
+a subcircuit that none of these defines, on an instance whose net count
+differs from its subcircuit's port count, on a bias node that is no net of its
+subcircuit, on instances nested deeper than 16 levels, and on a kit HBT other
+than npn13G2, whose thermal node the bench would not preset. In
+``tests/test_power_bench.py::test_hierarchical_vectors_resolve_in_ngspice``
+ngspice prints every vector that the bench names for the two-level case
+``tests/cases/power_hierarchy.spice``.
 
 The transients use KLU (``.option klu``), which the kit's ``.spiceinit``
 leaves off. On the extracted cells Sparse 1.3 fills in three to four times
@@ -288,7 +337,10 @@ sweep at 28 GHz and 50 MHz either side, and drives the first 4 periods of each
 transient at 1 / (1 - exp(-4 T / delay)) times the level's amplitude (at most
 3 times), the multiple that brings a one-pole envelope with that time constant
 to its final value at 4 periods. On the extracted ``cascode_main`` at tt the
-delay came out at 4.39 periods and the multiple at 1.67.
+delay came out at 4.39 periods and the multiple at 1.67. Without bench tuning
+the delay is that of the block's own S21dd. On the schematic of
+``doherty_pa`` at tt (commit 9f52ea4) it came out at 3.07 periods and the
+multiple at 1.37.
 
 Each transient presets the HBTs' thermal nodes and the plan's ``bias_nodes``
 with ``.ic``. The first level starts from the operating point, which holds the
@@ -398,16 +450,98 @@ explain the extracted cell's part of it; that cause is not found. The miss is
 listed here and in the issue's closing note; CI holds the schematic at tt
 only.
 
+The Doherty was run on its schematic at every corner, outside CI, with the
+plan and the bench of commit 4e1a475 (the schematic is that of 9f52ea4) and
+``signoff sim doc/runs/doherty_power.toml power --corner NAME --schematic
+--samples 0`` for the fast mode. That configuration holds the
+power bench as a command bench and the ``inductor2`` model, with the
+block's corners. The slow mode was started directly on the header and the
+netlist that signoff wrote for each corner. Each run had one core to itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - psat_dbm fast / slow
+     - pae_peak_pct fast / slow
+     - pae_bo6_pct fast / slow
+     - gain_ss_db
+     - bench_cpu_s fast / slow
+     - bench_iterations fast / slow
+     - bench_retries fast / slow
+   * - tt
+     - 15.669 / 15.664
+     - 24.137 / 24.157
+     - 16.411 / 16.398
+     - 17.83
+     - 13.2 / 138.7
+     - 26062 / 271104
+     - 0 / 0
+   * - ss_hot
+     - 14.898 / 14.881
+     - 20.965 / 20.931
+     - 12.944 / 12.925
+     - 14.03
+     - 43.0 / 181.1
+     - 44033 / 322050
+     - 0 / 0
+   * - ff_cold
+     - 15.016 / 14.974
+     - 23.662 / 23.580
+     - 16.137 / 16.047
+     - 20.80
+     - 70.5 / 374.0
+     - 94620 / 721751
+     - 3 / 3
+
+At every corner psat, pae_peak and pae_bo6 lie within 0.05 dB and 0.3 PAE
+points of the slow mode, the largest being psat at ff_cold (+0.042 dB). No
+level differs by more than 0.024 dB (15.988 against 15.964 dBm at ff_cold at
+0 dBm, where the PAE reads 23.92 against 23.82 %). At ff_cold the fast mode
+retried the 0 dBm level once and the 4 dBm level twice, on the thermal rule,
+and the slow mode retried the levels at -5, 0 and 4 dBm once each. The
+compression crosses 4 dB between the levels at 0 and 4 dBm at tt, between
+-5 and 0 dBm at ff_cold, and between 4 and 7 dBm at ss_hot, the one corner
+that needed a fifth level.
+
+At ff_cold the slow mode's ``spur_dbc`` was -58.9 dBc, at 0 dBm, where tt and
+ss_hot read -101.9 and -82.8 dBc. On the schematic of commit 9b271f3 the slow
+mode read -56.5 dBc there too, and that record of the 4 dBm level was looked
+at once more, outside the bench. A window of 400 periods shows no discrete
+line. Its largest bins lie within 0.3 GHz of f0, at -64 to -66 dBc, and the
+fundamental's envelope, taken two periods at a time, wanders by 0.05 % over
+the last 200 periods. The short window reads that wander as lines next to the
+fundamental. Its cause is not found. The block's extracted view was not run.
+
 In CI,
 ``tests/test_power_bench.py::test_fast_and_slow_modes_agree_on_the_schematic``
-runs both modes on the schematic at tt and holds the same limits, and
+runs both modes on the schematic of ``cascode_main`` at tt and holds the same
+limits, and
 ``tests/test_power_bench.py::test_planted_5_k_preset_is_caught_on_the_schematic``
 starts a level 5 K above its settled rise, which passes the electrical rule
 and fails the thermal one, and needs a retry that settles.
 
-The drive plan starts at -25, -10, -4 and 0 dBm of available power and adds
-3 dB steps, up to 6 levels, until the gain has compressed by at least 4 dB
-from the first level.
+The cascode's drive plan starts at -25, -10, -4 and 0 dBm of available power
+and adds 3 dB steps, up to 6 levels, until the gain has compressed by at least
+4 dB from the first level. The Doherty's starts at -20, -5, 0 and 4 dBm and
+adds 3 dB steps up to 7 levels (13 dBm), which brackets 4 dB of compression
+for a small-signal gain of 12 dB and a Psat up to 16 dBm.
+
+The Doherty's ``bias_nodes`` are the slow nets of each cell's bias network, as
+in the cascode's plan (``vcb``, ``bias_vf``, ``bias_cf``, ``bias_b2``,
+``bias_cref`` and the reference ``iref``, and the auxiliary's ``bias_joff``),
+each cell's base feed ``vbb`` (the block's ``vbbm`` and ``vbba``), and the
+gates of the block's two PMOS mirrors (``pg_m`` and ``pg_a``), each with a MIM
+capacitor of 25.77 um a side to VCC behind a diode-connected PMOS. The base
+feed is preset on ``vbb``, which both sides share through the block's own
+coils, and not on one base. With a preset on ``in_p`` alone (``bm_p`` and
+``ba_p``), the fast mode at ff_cold ended the 4 dBm level 0.70 and 0.78 K off
+the thermal target in its second and third transients (the third on the
+main's P-side common-base devices, while the main's ``vcb`` still moved by
+2.8 mV over 6 periods), so the run failed with three transients a level. With
+the preset on ``vbb`` that level settled in its third transient, and with the
+preset on ``in_p`` in its fourth when more were allowed. The plan allows four
+transients a level (``max_passes``), one more than the cascode's.
 
 Psat is the largest output reached up to 4 dB of gain compression against the
 first level (``compression_db`` in the plan). The output at exactly 4 dB is
