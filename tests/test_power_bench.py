@@ -825,3 +825,25 @@ def test_the_doherty_plan_reads_the_committed_schematic(tmp_path):
     for name in ("ltank", "lmatch", "cmatch", "cblock"):
         assert name not in text
     assert "v(xdut.xmain.xceqa0.t)" in text and "@q.xdut.xaux.xqcbn1.qnpn13g2[ic]" in text
+
+
+@pytest.mark.parametrize("before, after, moved", [
+    ((10.0, 10.4), (10.0, 10.6), True),
+    ((10.0, 10.6), (10.0, 10.4), False),
+    ((10.0, 9.6), (10.0, 10.5), True),
+    ((10.0, 10.5), (10.0, 9.6), False),
+])
+def test_a_device_that_moved_away_from_its_steady_rise_is_named(before, after, moved):
+    points = [{"q": before, "r": (5.0, 5.1)}, {"q": after, "r": (5.0, 5.05)}]
+    assert Bench.moved_away(points) == (["q"] if moved else [])
+    assert Bench.moved_away(points[:1]) == []
+
+
+def test_an_untrusted_device_drops_its_feedback():
+    # rth P = 5 + 0.6 T: k = 0.6 from two transients, unless the device is named untrusted
+    bench = stand_in([Hbt("xq1", "mid", "in", "em", 1, "xdut")])
+    bench.feedback = {"q": 0.6}
+    points = [{"q": (14.0, 5 + 0.6 * 14.0)}, {"q": (13.0, 5 + 0.6 * 13.0)}]
+    assert bench.steady(points, untrusted=["q"])["q"] == pytest.approx(5 + 0.6 * 13.0)
+    assert "q" not in bench.feedback
+    assert bench.steady(points)["q"] == pytest.approx(12.5)

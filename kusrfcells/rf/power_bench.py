@@ -786,7 +786,11 @@ class Bench:
                 late = self.figures(waves, late_end)
                 heated, present = self.thermal(waves, late_end)
                 points.append({name: (present[name], heated[name]) for name in heated})
-                steady = self.steady(points)
+                grown = self.moved_away(points)
+                steady = self.steady(points, untrusted=grown)
+                if grown:
+                    self.log.append(f"level {index} pass {attempt}: {len(grown)} devices moved away from their "
+                                    f"steady rise, their presets from rth P alone")
                 self.last_point = points[-1]
                 self.bias_presets = {node: power.dc(time, waves[f"v({node})"], self.f0, width, late_end)
                                      for node in self.bias_nodes()}
@@ -833,16 +837,30 @@ class Bench:
             present[hbt.key] = mean
         return heated, present
 
-    def steady(self, points):
+    @staticmethod
+    def moved_away(points):
+        """Devices whose rise lies further from rth P in the last transient than in the one before.
+
+        A retry that moved a device away from its steady rise discredits the feedback that set its preset.
+        """
+        if len(points) < 2:
+            return []
+        return [name for name, (mean, heated) in points[-1].items()
+                if abs(heated - mean) > abs(points[-2][name][1] - points[-2][name][0])]
+
+    def steady(self, points, untrusted=()):
         """Each device's steady rise from its (mean rise, rth times dissipation) points at one drive.
 
         The dissipation moves with the temperature, by k kelvin of rth P for each kelvin of rise, so the
         steady rise lies 1 / (1 - k) further out than rth P. Two transients at one drive give k, which is
-        kept for the levels that follow; until then k is the plan's thermal_feedback.
+        kept for the levels that follow; until then k is the plan's thermal_feedback. A device named in
+        `untrusted` drops its k and takes the plan's again.
         """
         result = {}
         for name, (mean, heated) in points[-1].items():
-            if len(points) > 1:
+            if name in untrusted:
+                self.feedback.pop(name, None)
+            elif len(points) > 1:
                 before_mean, before_heated = points[-2][name]
                 if abs(mean - before_mean) > THERMAL_RESOLUTION_K:
                     slope = (heated - before_heated) / (mean - before_mean)
