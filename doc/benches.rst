@@ -586,9 +586,14 @@ common-mode (-43.0 dBc); a 10-period window of the same record puts them at
 5.6 GHz and at f0 and 2 f0 shifted by 5.6 GHz (-41.6 dBc at 5.6 GHz, -38.4 dBc
 at 61.6 GHz). That is a ring near 5.6 GHz, started by the drive's step and
 mixed with the harmonics, which the 408 periods of the slow mode let decay.
-Until the figure tells a ring that decays from a steady line, the fast mode's
-``spur_dbc`` cannot judge the ``doherty_pa`` row at -40 dBc, and that row
-stays in ``signoff/pending`` with this reason.
+The cascode's bench feeds its bases through ideal 2 nH chokes, whose ring with
+the inputs' capacitance lies in that range. The Doherty stage has no bench
+choke, and there the fast mode read -53.6 dBc at worst over 30 samples at tt
+and -57.3 to -71.4 dBc at the three corners (``signoff run
+signoff/doherty_pa.toml`` at commit 79f4373), so the ``spur`` row is judged
+on the fast mode. The figure still does not tell a ring that decays from a
+steady line, so a ring of the stage's own that is slow to decay would count
+against the row.
 
 The fundamental is integrated by trapezoids on the record's own points.
 Linear resampling of a record stepped at a fortieth of a period read a sine's

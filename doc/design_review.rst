@@ -73,9 +73,11 @@ Findings
        catch it.
      - Partly. A schematic run of the halved main (5 emitters a side) gave
        9.15, 7.80 and 10.20 dBm into R_L, a Doherty Psat estimated at 12.1,
-       10.7 and 13.1 dBm, below the row (``doc/studies/cascode.rst``). The
-       fault entry and its run come with "The Doherty stage at schematic
-       level, with the two named faults".
+       10.7 and 13.1 dBm, below the row (``doc/studies/cascode.rst``). In the
+       Doherty stage on its schematic the fault ``main_halved`` (6 emitters a
+       side, since the generator refuses 7) still gave 14.36 to 14.90 dBm at
+       tt under the 4 dB rule, because the auxiliary carries the output, so it
+       is a listed miss in ``signoff/pending`` (``signoff run signoff/doherty_pa.toml`` at commit 79f4373).
    * - R4
      - The common-base bases need V_CE1 + V_BE2, about 1.29, 1.26 and 1.33 V
        at tt, ss_hot and ff_cold, which is above VDD_BIAS (1.2, 1.14 and
@@ -98,10 +100,11 @@ Findings
      - blocks S11
      - The input match is designed for 25 to 31 GHz at tt (two sections or a
        lower Q) and checked at every corner.
-     - Not covered yet. The sp bench comes with "S-parameter and power benches
-       with their measurement code, on the cascode", and the PA's match at
-       three corners with "The Doherty stage at schematic level, with the two
-       named faults".
+     - Covered on the schematic. The branch-line hybrid's input gave -11.3,
+       -12.1 and -10.9 dB at tt, ss_hot and ff_cold and -10.3 dB at worst over
+       30 samples at tt (rows ``s11`` and ``s11_corners``, ``signoff run signoff/doherty_pa.toml`` at commit 79f4373); the
+       one-section split's match gave -8.3 dB at ff_cold
+       (``doc/studies/doherty.rst``).
    * - R6
      - At the quiescent point the class-C auxiliary carries 10 uA an emitter
        or less, so the sp rows describe the main alone and an unstable
@@ -110,9 +113,10 @@ Findings
      - The sp bench runs again with the auxiliary biased at its mean current
        at Psat, as the project's own rows. The power bench prints its largest
        line away from the harmonics, which S1 makes a limit.
-     - Partly. The power bench prints ``spur_dbc`` on the cascode. The sp
-       run with the auxiliary biased on comes with "The Doherty stage at
-       schematic level, with the two named faults".
+     - Covered on the schematic. ``benches/doherty_aux_on_sp.sp`` holds the
+       auxiliary at 1.5 and 2 mA an emitter (rows ``k_min_aux_on`` and the
+       rows beside it, least K 16.9 differential and 5.1 common-mode), and the
+       ``spur`` row read -53.6 dBc at worst (``signoff run signoff/doherty_pa.toml`` at commit 79f4373).
    * - R7
      - With a four-section hybrid and coils of Q = 10 the combiner loses
        2.4 dB at back-off (1.5 dB at Q = 20) and the hybrid another 2.4 dB.
@@ -182,8 +186,11 @@ Findings
        simulated, and one is picked by the rows (gain 12 dB, Psat at ss_hot,
        back-off PAE) and by the phase of the auxiliary's current at the
        combining node, which must lie within 15 degrees of its ideal at Psat.
-     - Not covered yet. "The Doherty stage at schematic level, with the two
-       named faults" simulates both splits at three corners.
+     - Covered on the schematic. Both splits were run at three corners
+       (``doc/studies/doherty.rst``, The split); the branch-line hybrid is
+       drawn, because its worst-corner Psat, gain and S11 are better, while
+       its auxiliary leads the combining node's voltage by 20 to 39 degrees
+       at Psat, outside the 15 degrees, which stays open.
    * - R13
      - With a correct split and 16 emitters a side, the halved main still
        gives 18.0 dBm (tt) and 16.8 dBm (ss_hot), and the exchanged Z_T1 and
@@ -196,10 +203,10 @@ Findings
        PAE of 25.9 % or more, while the halved main fell to 13.3 dBm at
        ss_hot and the exchanged sections to 8.5, 7.0 and 9.8 %. This is the
        efficient size, not a weakened one.
-     - Not covered yet. The size is settled in "Cascode design study: main and
-       auxiliary sizing, bias, stability and the PAE budget", and the two
-       [[fault]] entries come with "The Doherty stage at schematic level, with
-       the two named faults".
+     - Partly. The two [[fault]] entries run in ``signoff/doherty_pa.toml``:
+       ``zt_exchanged`` is caught (back-off PAE 7.6 to 8.1 % over 30 samples
+       at tt), and ``main_halved`` is a listed miss at 14.36 to 14.90 dBm
+       (``signoff run signoff/doherty_pa.toml`` at commit 79f4373).
    * - R14
      - The bare core (80 HBTs, ideal passives, no parasitics) costs 39 to
        50 ms of CPU a period at a step of a fortieth of a period. Waiting three
@@ -396,8 +403,10 @@ rules for that work.
        match cannot be reached with this cell alone.
      - medium
      - The Doherty stage must budget loss for the S11 row.
-     - Not covered yet; "The Doherty stage at schematic level, with the two
-       named faults".
+     - On the schematic only: the hybrid absorbs the amplifiers'
+       reflections, and S11 holds -10 dB over 26.5 to 29.5 GHz at every
+       corner (``doc/studies/doherty.rst``). The extracted input is not run
+       yet.
    * - C10
      - The drive plan jumps 15 dB between its first two levels, so a spur
        confined to that range is never sampled.
@@ -744,9 +753,9 @@ the project is named.
      - In the PA the sections' ends meet the cascode, whose output
        capacitance must also come off T1's shunt.
      - medium
-     - ``doherty.quarter_wave`` takes the capacitance at each end; the PA's
-       sizing is the Doherty stage's work.
-     - Issue 6.
+     - ``doherty.quarter_wave`` takes the capacitance at each end; T1 in
+       ``doherty_pa`` takes 35 fF of the main's and 27 fF of the auxiliary's.
+     - ``tests/test_doherty_pa.py::test_sections_follow_the_sizing_module``
    * - E12
      - The coefficient reader took the first matching line, nominal only by
        file order, and ``cstack`` took any value.
