@@ -381,3 +381,27 @@ at tt on the extracted cell in an earlier session: about 60 % in ngspice's own t
 of 3.29 s of analysis, KLU's factor 0.7 s) and about 17 % in the HBT model's
 compiled code, so the remaining cost is the periods and the Newton iterations
 themselves.
+
+With the session bench, ``.ci/run`` on a clean clone at commit d70b391 (held
+to two cores with ``taskset -c 0,1`` and an empty HOME) took 6 min 40 s of
+wall time and 10 min 32 s of CPU, and failed: the cascode's ``collector_dc``
+row read the operating point's current under drive, because ``delete all``
+in the session dropped the saves of the device vectors (fixed at commit
+d49357b).
+
+Doherty stage on its schematic
+------------------------------
+
+``.ci/run`` on a clean clone at commit 04c0a0e, held to two cores with
+``taskset -c 0,1`` and an empty HOME, took 23 min 41 s of wall time and 43 min
+53 s of CPU (2508 s user, 125 s system), against the 60 minute limit. Of that,
+``signoff run signoff/doherty_pa.toml`` spent 412 s in its rows (sp and
+aux-on sp runs at three corners and 30 samples, 33 power runs) and 635 s in
+its two faults (each the 30 power runs of its row under the patch), 17 min
+27 s in all against the 32 minute budget on two cores. pytest took 1 min 56 s
+of it. On this machine one Doherty power run on the schematic cost 12.2,
+38.4 and 62.5 s of CPU at tt, ss_hot and ff_cold, and 15.7 s on average over
+the 30 samples at tt, against the plan's 30 s a Doherty run
+(``doc/studies/doherty.rst``, Cost); ff_cold misses it by a factor of two,
+because its 4 dBm level needs three retries. The extracted block is not built
+yet, so none of these figures holds its wire capacitance.
