@@ -284,6 +284,6 @@ The same run took 583 s of wall time and 2236 s of CPU on four cores (user
 and system of the whole command under ``/usr/bin/time``). The power bench
 costs 12.2, 38.4 and 62.5 s of CPU at tt, ss_hot and ff_cold (26062, 44033 and
 94620 Newton iterations, with 0, 0 and 3 retries), and 15.7 s on average over
-the 30 samples at tt (472 s in all, one sample at most 21.3 s, 15 of them with
+the 30 samples at tt (472 s in all, one sample at most 21.3 s, 14 of them with
 one retry and one with three). ``doc/reports/flow_times.rst`` holds the
 figures on two cores.
