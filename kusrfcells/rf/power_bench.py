@@ -23,7 +23,7 @@ from pathlib import Path
 import numpy
 
 from . import power, sparams, tuning
-from .session import Session, SessionError, Usage
+from .session import Session, SessionError, Usage, spiceinit
 
 KIT = "ihp-sg13g2"
 # below this move of a device's mean rise between two windows, its thermal feedback is not estimated
@@ -522,9 +522,7 @@ class Bench:
     def ngspice(self, tag, text):
         folder = self.folder / tag
         _, usage = ngspice_run(folder, text)
-        self.cpu += usage.cpu
-        self.analysis += usage.analysis
-        self.iterations += usage.iterations
+        self.count(usage)
         self.runs += 1
         return folder
 
@@ -669,16 +667,18 @@ class Bench:
             if not math.isclose(first, value, rel_tol=1e-4, abs_tol=1e-4):
                 raise BenchError(f"node {node} started at {first:.6g}, not at its preset {value:.6g}")
 
-    def end(self, session, failed=False):
-        """After a transient: its own session closes; the shared one stays open unless it failed."""
-        if session is self.shared and not failed:
-            return
-        if session is self.shared:
-            self.shared = None
-        usage = session.abort() if failed else session.close()
+    def count(self, usage):
         self.cpu += usage.cpu
         self.analysis += usage.analysis
         self.iterations += usage.iterations
+
+    def end(self, session, failed=False):
+        """After a transient: its own session closes; the shared one stays open unless it failed."""
+        if session is self.shared:
+            if failed:
+                self.close_shared(failed=True)
+            return
+        self.count(session.abort() if failed else session.close())
 
     @contextlib.contextmanager
     def transient(self, session):
@@ -697,10 +697,7 @@ class Bench:
         if self.shared is not None:
             session = self.shared
             self.shared = None
-            usage = session.abort() if failed else session.close()
-            self.cpu += usage.cpu
-            self.analysis += usage.analysis
-            self.iterations += usage.iterations
+            self.count(session.abort() if failed else session.close())
 
     def settle(self, session, amp, first, last, emphasis):
         """Run a level's transient to its first checkpoint whose two windows pass the electrical rule.
@@ -1018,10 +1015,10 @@ def ngspice_run(folder, text):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise BenchError(f"missing {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    try:
+        shutil.copy(spiceinit(), folder / ".spiceinit")
+    except SessionError as error:
+        raise BenchError(str(error)) from None
     (folder / "run.sp").write_text(text)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
