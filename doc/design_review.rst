@@ -405,8 +405,8 @@ rules for that work.
      - The Doherty stage must budget loss for the S11 row.
      - On the schematic only: the hybrid absorbs the amplifiers'
        reflections, and S11 holds -10 dB over 26.5 to 29.5 GHz at every
-       corner (``doc/studies/doherty.rst``). The extracted input is not run
-       yet.
+       corner (``doc/studies/doherty.rst``). With the extracted cells in the
+       stage, S11 fails at ss_hot.
    * - C10
      - The drive plan jumps 15 dB between its first two levels, so a spur
        confined to that range is never sampled.

@@ -26,7 +26,7 @@ layout is still to come, so every figure below is the schematic's.
    * - ``VCC``
      - collector supply, fed to both cascodes through the combining node, and the PMOS mirrors
    * - ``VDD_BIAS``
-     - gates of the NMOS cascodes in the reference mirrors; it draws no DC current
+     - gates of the NMOS cascodes in the reference mirrors; it draws no DC current. It is not an enable and must be up whenever VCC is, because with VDD_BIAS at 0 V the sg13_lv_nmos cascodes are off and the HV PMOS diodes pull their drains to about VCC less a threshold, across 1.2 V devices
    * - ``IREF``
      - reference current of 100 uA sourced into the block (the benches take it from VDD_BIAS)
    * - ``VSS``
@@ -184,7 +184,10 @@ schematic, since the block has no layout: the specification's rows over 30
 mismatch samples at tt (which is where signoff runs a row with samples), and
 the project's ``_corners`` rows with the same figures at each corner without
 mismatch. Every binding row is met there; each stays in ``signoff/pending``
-until the layout and its extraction exist.
+until the layout and its extraction exist. With the extracted ``cascode_main``
+and ``cascode_aux`` in the same stage, gain fails at every corner, S11 and PAE
+at back-off fail at ss_hot, and peak PAE fails at tt and ss_hot, because the
+input matches and T1 are sized on the schematic cells.
 
 .. list-table:: Rows, schematic
    :header-rows: 1
@@ -254,8 +257,7 @@ behind Q = 15 stand-ins for every coil and a 60/40 split, while the schematic
 cell has a higher input resistance and the project's coil model gives an arm
 Q of about 30 for the match and feed coils and 45 for the sections' coils. The back-off PAE differs by 2.7 points and the peak by
 2.1, within the 3 points, for the same two reasons: the branch matches
-lose less than the budget's Q = 15 L-matches. The extracted view will move
-every figure back towards the budget.
+lose less than the budget's Q = 15 L-matches.
 
 Faults
 ------
