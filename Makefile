@@ -11,7 +11,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CONFIGS := primitives cascode driver doherty_pa
 
-.PHONY: all setup gds netlists views extracted test pa signoff commit-netlists clean
+.PHONY: all setup gds netlists views extracted widespace test pa signoff commit-netlists clean
 
 all: views
 
@@ -37,6 +37,10 @@ extracted: views
 	$(VPY) -m kusrfcells.netlist --cut --out build/cut
 	signoff extract signoff/cut.toml
 	$(VPY) -m kusrfcells.extracted
+
+# width-dependent metal spacing (M1.e, M1.f, Mn.e, Mn.f), which the kit's deck misses between two wide lines
+widespace: gds
+	$(KLAYOUT) -zz -r scripts/wide_space.py -rd gds="$$(echo build/gds/*.gds)"
 
 commit-netlists: netlists
 	cp build/netlist/*.spice netlist/

@@ -303,7 +303,9 @@ def draw_output_rc(spec, canvas, kit, side, output, centre, ring_top, ring_inner
     resistor = kit.rppd(spec.output_r_w, spec.output_r_l)
     low_head, high_head = resistor.heads()
     y = psd_top + tech.rule("EXTB.c") + 0.09 - resistor.bbox.y1
-    cap_x1 = centre + 0.2 + MIM_MARGIN if side == "N" else centre - 0.2 - MIM_MARGIN - spec.output_c_size
+    # the two Metal5 plates, each wider than Mn_f_w, face each other over their whole length across the centre
+    half_gap = tech.rule("Mn.f") / 2
+    cap_x1 = centre + half_gap + MIM_MARGIN if side == "N" else centre - half_gap - MIM_MARGIN - spec.output_c_size
     bottom, top, mim = place_mim(canvas, kit, spec.output_c_size, spec.output_c_size, cap_x1, psd_top + 0.3 + MIM_MARGIN)
     if side == "P":
         x = bottom.x1 - 1.0 - spec.output_r_w - 0.2

@@ -69,12 +69,23 @@ def npn_parts(device, kit):
     b_cols = (x1, x1 + column)
     e_cols = (middle, middle + column)
     c_cols = (x2 - column, x2)
+    # the base and collector pads' Metal2 keeps Mn.e from the emitter plate, since a column and the
+    # plate are both wider than Mn_e_w and run side by side over more than Mn_e_cr; the kit's base
+    # bar, on Metal1, ends closer to the plate than that, so the pad stops short of the bar's edge
+    # while the Via1 cuts stay centred in the bar
+    clear = tech.rule("Mn.e")
+    base_top = min(b_bar.y2, _floor(e_plate.y1 - clear))
+    collector_low = max(c_bar.y1, _ceil(e_plate.y2 + clear))
+    enclosure = VIA_SIZE / 2 + tech.rule("Mn.c")
+    if base_top < b_bar.cy + enclosure or collector_low > c_bar.cy - enclosure:
+        raise tech.KitError(f"npn13G2 Nx={nx}: no room for Metal2 over Via1 on the base or collector bar "
+                            "clear of the emitter plate")
     landings = [
         Landing(base, "Metal1", Box(b_cols[0], b_bar.y1, b_cols[1], b_bar.y2),
-                Box(b_cols[0], b_bar.y1 - PAD_EXTRA, b_cols[1], b_bar.y2)),
+                Box(b_cols[0], b_bar.y1 - PAD_EXTRA, b_cols[1], base_top)),
         Landing(emitter, "Metal2", None, Box(e_cols[0], e_plate.y1, e_cols[1], e_plate.y2)),
         Landing(collector, "Metal1", Box(c_cols[0], c_bar.y1, c_cols[1], c_bar.y2),
-                Box(c_cols[0], c_bar.y1, c_cols[1], c_bar.y2 + PAD_EXTRA)),
+                Box(c_cols[0], collector_low, c_cols[1], c_bar.y2 + PAD_EXTRA)),
     ]
 
     # substrate ring to VSS on its upper side, right of the collector column

@@ -10,6 +10,7 @@ Each cell is described once in Python. Its layout is drawn inside `klayout -zz -
 |---|---|
 | `make pa` | builds the layouts and netlists, then runs the Doherty PA's sign-off, `signoff run signoff/doherty_pa.toml` |
 | `make test` | builds every layout and netlist and the own extractions, then runs pytest |
+| `make widespace` | builds the layouts, then checks the width-dependent metal spacing rules of each (`scripts/wide_space.py`; see Known issues) |
 | `make extracted` | writes `build/extracted/CELL.spice` for every cell that holds inductors: Magic's netlist of its cut view (`signoff extract signoff/cut.toml`) with the inductor2 instances put back |
 
 Both create the virtual environment `.venv` when it is missing. `.ci/run` is what CI runs: `make test`, then `signoff run` on each of the four configurations (`primitives`, `cascode`, `driver`, `doherty_pa`), and it prints `signoff/pending` at the end.
@@ -31,6 +32,7 @@ Every package that the specification names is served by PyPI and is used as name
 | `kusrfcells/blocks/` | `cascode`: differential cascode on a ballasted quad array, with its stabilisation and bias networks (`cascode_main` in class AB, `cascode_aux` in class C) |
 | `kusrfcells/cut.py`, `kusrfcells/extracted.py` | cut views of the cells that hold inductors, and the composer of their own extraction |
 | `kusrfcells/centroids.py` | centroid check of the quads and of the MIM arrays in a built GDS |
+| `kusrfcells/widespace.py`, `scripts/wide_space.py` | the check of the width-dependent metal spacing rules M1.e, M1.f, Mn.e and Mn.f in a built GDS, and its KLayout entry point |
 | `kusrfcells/rf/` | bench post-processing and command benches: S-parameters and mixed mode (`sparams`), ideal bench matching (`tuning`), the power bench (`power`, `power_bench`), the DC spread bench (`dc_bench`), the loop inductance stand-ins and their bench (`loops`, `loop_bench`), the MIM array's capacitance bench (`mim_bench`), the inductor2 model and coil sizing (`spiral`), the quarter-wave sizing and load modulation (`doherty`) |
 | `models/` | `inductor2.lib`, the project's lumped model of the kit's inductor2 (`doc/datasheets/inductor2.rst`), whose sheet resistance `signoff/models.toml` holds to Magic's extraction |
 | `benches/` | ngspice decks, bench circuits and drive plans (`doc/benches.rst` describes them) |
@@ -44,3 +46,11 @@ Code that runs inside KLayout uses only klayout.db, pya, numpy and the standard 
 ## Lock
 
 The specification's corners and rows are copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and committed unchanged. `signoff lock` compares the copies.
+
+## Known issues
+
+The kit's KLayout deck, which signoff's drc check runs, misses faults of the width-dependent spacing rules (M1.e, M1.f, Mn.e and Mn.f: a larger space beside a line wider than 0.3, 0.39 or 10 um over a parallel run of more than 1 or 10 um) between two lines that are both wider than the rule's width. signoff's drc check passed `bias_main`, `bias_aux`, their tiles and both cascode cells while each held M2.e faults, a 0.49 um base pad 0.235 um from a 1.55 um emitter plate over 1.03 um, and while the cascode cells each held an M5.f fault, two output RC plates wider than 10 um 0.4 um apart. The kit's `run_drc.py`, run here on `bias_main` in deep and in flat mode, found no M2.e either. The deck separates each metal from its own part wider than the width; in KLayout's Python the same separation of `bias_main`'s Metal2 gave no pair where a plain space check with the same run gave two.
+
+The project's own check of these eight rules stands in: `make widespace`, `kusrfcells/widespace.py`. `make test` runs it on every layout in `build/gds` and fails on any fault (`tests/test_widespace.py`). Its tests hold drawn cases at and just past each rule's width, space and run, and two planted patches, one for each kind of fault that it found in the cells. It does not check the recommended rule TM2.bR.
+
+No cell has a known miss of these rules now.
