@@ -62,10 +62,10 @@ def check_region(metal, rule, dbu):
     return found
 
 
-def check_cell(layout, cell, rule_list=None):
+def check_cell(layout, cell):
     """Faults of one cell and everything under it, in micrometres, sorted by rule and place."""
     faults = []
-    for rule in rule_list or rules():
+    for rule in rules():
         index = layout.find_layer(*rule.layer)
         if index is None:
             continue
@@ -77,7 +77,7 @@ def check_cell(layout, cell, rule_list=None):
     return sorted(faults, key=lambda fault: (fault.rule, fault.x, fault.y))
 
 
-def check_file(path, rule_list=None):
+def check_file(path):
     """Faults of the single top cell of one GDS; a missing, unreadable or ambiguous file is an error."""
     path = Path(path)
     if not path.is_file():
@@ -92,7 +92,7 @@ def check_file(path, rule_list=None):
         raise WideSpaceError(f"{path}: {len(tops)} top cells, expected one")
     if abs(layout.dbu - 0.001) > 1e-12:
         raise WideSpaceError(f"{path}: database unit {layout.dbu} um, expected 0.001")
-    return check_cell(layout, tops[0], rule_list)
+    return check_cell(layout, tops[0])
 
 
 def report(faults):

@@ -9,6 +9,13 @@ CASES = Path(__file__).resolve().parent / "cases"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 
+def klayout_environment():
+    """The environment for `klayout -zz -r`, with the kit's KLayout folder unless one is set."""
+    environment = dict(os.environ)
+    environment.setdefault("KLAYOUT_PATH", f"{environment['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    return environment
+
+
 @pytest.fixture
 def built_gds():
     folder = ROOT / "build" / "gds"

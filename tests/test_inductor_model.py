@@ -6,7 +6,7 @@ import shutil
 import subprocess
 
 import pytest
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, klayout_environment
 
 from kusrfcells.rf import doherty, spiral
 from kusrfcells.rf.spiral import Inductor2, InductorError
@@ -53,11 +53,9 @@ def test_garbled_geometry_fails(sizes, message):
 
 
 def _pcell(*sizes):
-    environment = dict(os.environ)
-    environment.setdefault("KLAYOUT_PATH", f"{environment['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
     text = ";".join(",".join(f"{value:g}" for value in size) for size in sizes)
     result = subprocess.run(["klayout", "-zz", "-r", str(CASES / "inductor_pcell.py"), "-rd", f"sizes={text}"],
-                            capture_output=True, text=True, env=environment, timeout=120)
+                            capture_output=True, text=True, env=klayout_environment(), timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     return [json.loads(line) for line in result.stdout.splitlines() if line.startswith("{")]
 

@@ -1,10 +1,9 @@
 import itertools
-import os
 import subprocess
 
 import gdstk
 import pytest
-from conftest import ROOT
+from conftest import ROOT, klayout_environment
 
 from kusrfcells import tech
 from kusrfcells.cells import catalogue
@@ -78,10 +77,8 @@ def test_cut_layout_labels_terminals():
 
 
 def _kit_case(case):
-    environment = dict(os.environ)
-    environment.setdefault("KLAYOUT_PATH", f"{environment['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
     return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tests" / "cases" / "kit_inductor.py"), "-rd", f"case={case}"],
-                          capture_output=True, text=True, env=environment, timeout=120)
+                          capture_output=True, text=True, env=klayout_environment(), timeout=120)
 
 
 def test_pcell_at_its_minimum_diameter():

@@ -1,6 +1,5 @@
 """The width-dependent metal spacing check (kusrfcells.widespace, run by scripts/wide_space.py in KLayout)."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -8,7 +7,7 @@ import subprocess
 import gdstk
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, klayout_environment
 
 METAL1, METAL2, METAL3, METAL5 = (8, 0), (10, 0), (30, 0), (67, 0)
 LINE = re.compile(r"^(\S+)/(M\d\.[ef]): (\d+) at (.*)$")
@@ -41,17 +40,10 @@ CASES_DRAWN = {
 }
 
 
-def environment():
-    env = dict(os.environ)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    env["KLAYOUT_PATH"] = f"{env['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout"
-    return env
-
-
 def run(paths):
     result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "scripts" / "wide_space.py"),
                              "-rd", "gds=" + " ".join(str(path) for path in paths)],
-                            capture_output=True, text=True, encoding="utf-8", env=environment(), timeout=600)
+                            capture_output=True, text=True, encoding="utf-8", env=klayout_environment(), timeout=600)
     return result.returncode, result.stdout + result.stderr
 
 
@@ -158,7 +150,7 @@ def test_planted_fault(tmp_path, patch, cell, rule, count):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["git", "apply", str(CASES / "widespace" / patch)], cwd=copy, check=True)
     subprocess.run(["klayout", "-zz", "-r", str(copy / "scripts" / "build_gds.py"), "-rd", f"outdir={copy / 'gds'}",
-                    "-rd", f"cells={cell}"], cwd=copy, check=True, capture_output=True, env=environment(), timeout=600)
+                    "-rd", f"cells={cell}"], cwd=copy, check=True, capture_output=True, env=klayout_environment(), timeout=600)
     status, output = run([copy / "gds" / f"{cell}.gds"])
     found = faults(output)
     assert status == 1
